@@ -1,0 +1,51 @@
+# fourhaar build and benches
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export PDK_ROOT
+CONFIG := signoff/fourhaar.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := pixel ota transmission_gate level_shifter delay_cell bias_network drain_select
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+BENCHES := tile column_linearity settle_column settle_summing pixel_gain noise stability startup
+
+.PHONY: all netlists rtl readout check test signoff pending clean $(BENCHES:%=bench-%)
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# Netlist an xschem leaf as a subcircuit
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/$(@D) -N $(@F) $< >/dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+$(BENCHES:%=bench-%): bench-%: netlists rtl
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists rtl
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+check: netlists rtl test signoff pending
+
+clean:
+	rm -rf build
+
+# Sequencer for d_cosim (Icarus)
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<

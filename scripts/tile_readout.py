@@ -1,0 +1,130 @@
+"""Coefficients read by the tile bench against the readout equation."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import haar  # noqa: E402
+
+PIXEL = "v(xtile.pix{i}_{j})"
+
+
+class ReadoutError(Exception):
+    pass
+
+
+def load_table(path):
+    """Read a wrdata table with a header of vector names."""
+    if not os.path.isfile(path):
+        raise ReadoutError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header or header[0] != "time":
+            raise ReadoutError(f"{path} has no header of vector names")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise ReadoutError(f"{path}: unreadable line ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise ReadoutError(f"{path}: {data.shape[1] if data.size else 0} columns under {len(header)} names")
+    table = {name: data[:, column] for column, name in enumerate(header)}
+    needed = ["v(phi1)", "v(valid)", "v(wout)", "v(vref)", "v(vaps)"]
+    needed += [f"v(index{bit})" for bit in range(4)]
+    needed += [PIXEL.format(i=i, j=j) for i in range(4) for j in range(4)]
+    missing = [name for name in needed if name not in table]
+    if missing:
+        raise ReadoutError(f"{path} lacks {', '.join(missing)}")
+    return table
+
+
+def crossings(time, signal, level, rising):
+    """Times at which signal crosses level in one direction, interpolated."""
+    above = signal > level
+    if rising:
+        marks = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        marks = np.nonzero(above[:-1] & ~above[1:])[0]
+    result = []
+    for k in marks:
+        v0, v1 = signal[k], signal[k + 1]
+        result.append(time[k] + (level - v0) * (time[k + 1] - time[k]) / (v1 - v0))
+    return np.array(result)
+
+
+def sample(table, name, instant):
+    return float(np.interp(instant, table["time"], table[name]))
+
+
+def conversions(table):
+    """Yield (index, A end, C end, sampling edge) for every valid conversion."""
+    time = table["time"]
+    logic = 0.5 * float(np.max(table["v(phi1)"]))
+    phi1_falls = crossings(time, table["v(phi1)"], logic, rising=False)
+    found = []
+    for edge in crossings(time, table["v(valid)"], logic, rising=False):
+        earlier = phi1_falls[phi1_falls < edge]
+        if len(earlier) < 2:
+            raise ReadoutError(f"valid falls at {edge:.3e} s without two phi1 phases before it")
+        bits = [sample(table, f"v(index{bit})", edge - 20e-9) > logic for bit in range(4)]
+        index = sum(int(bit) << position for position, bit in enumerate(bits))
+        found.append((index, earlier[-2], earlier[-1], edge))
+    return found
+
+
+def expected(table, a_end, c_end, edge, index, gain):
+    """Equation value, each Vint taken at the instant its stage samples it."""
+    rows, columns = haar.pattern(index)
+    terms = []
+    for j, column in enumerate(columns):
+        if column == 0:
+            continue
+        hold = c_end if column > 0 else edge
+        for i, row in enumerate(rows):
+            if row == 0:
+                continue
+            name = PIXEL.format(i=i, j=j)
+            if row > 0:
+                difference = sample(table, name, a_end) - sample(table, "v(vaps)", hold)
+            else:
+                difference = sample(table, name, hold) - sample(table, "v(vaps)", a_end)
+            terms.append(row * column * difference)
+    return haar.expected_output(sample(table, "v(vref)", edge), terms, gain)
+
+
+def evaluate(table, gain=1.0 / 16.0):
+    """Return (index, coefficient, expected) for each read, both against VREF, and the worst error."""
+    results = []
+    for index, a_end, c_end, edge in conversions(table):
+        vref = sample(table, "v(vref)", edge)
+        output = sample(table, "v(wout)", edge) - vref
+        results.append((index, output, expected(table, a_end, c_end, edge, index, gain) - vref))
+    read = sorted(index for index, _, _ in results)
+    if read != list(range(16)):
+        raise ReadoutError(f"coefficients read {read}, not each of 0..15 once")
+    worst = max(abs(output - value) for _, output, value in results)
+    return results, worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/tile.dat)")
+    parser.add_argument("--gain", type=float, default=1.0 / 16.0)
+    args = parser.parse_args(argv)
+    path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tile.dat")
+    try:
+        results, worst = evaluate(load_table(path), args.gain)
+    except ReadoutError as error:
+        print(f"tile_readout: {error}", file=sys.stderr)
+        return 1
+    for index, output, value in sorted(results):
+        print(f"coefficient_{index:02d}_mv = {output * 1e3:.3f}")
+        print(f"expected_{index:02d}_mv = {value * 1e3:.3f}")
+    print(f"coeff_error_mv = {worst * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
