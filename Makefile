@@ -29,6 +29,12 @@ build/netlist/%.spice: cells/%.sch
 $(BENCHES:%=bench-%): bench-%: netlists rtl
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
+# Read the test image at tt and plot the coefficients
+readout: netlists rtl
+	signoff sim $(CONFIG) tile --corner tt
+	$(PYTHON) scripts/plot_readout.py build/signoff/fourhaar.sim.tile/spec/tile/tt/tile.dat build/readout.png \
+	  --title "tile at tt, schematic"
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -44,8 +50,11 @@ clean:
 	rm -rf build
 
 # Sequencer for d_cosim (Icarus)
+RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
+
 rtl: build/rtl/sequencer.vvp
 
-build/rtl/sequencer.vvp: rtl/sequencer.sv
+# The wrapper must be the only root, because ivlng takes the first top-level module's ports
+build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $(RTL)

@@ -51,21 +51,21 @@ iph14 pd14 vss pwl(0 0 {t_light} 0 {t_light+2n} {iscale*s14} {t_light_end} {isca
 xd15 vss pd15 dantenna l=5.6u w=5.6u
 iph15 pd15 vss pwl(0 0 {t_light} 0 {t_light+2n} {iscale*s15} {t_light_end} {iscale*s15} {t_light_end+2n} 0)
 
-* Supplies and references through their source resistance
+* Supplies and references through their source resistance, ramped up from 0 V
 vvss vss 0 0
-vvdd vdd_s vss {vdd}
+vvdd vdd_s vss pwl(0 0 300n {vdd})
 rvdd vdd_s vdd 0.2
-vvddd vddd_s vss {vddd}
+vvddd vddd_s vss pwl(0 0 300n {vddd})
 rvddd vddd_s vddd 0.5
-vvref vref_s vss 1.6
+vvref vref_s vss pwl(0 0 300n 1.6)
 rvref vref_s vref 50
-vvaps vaps_s vss {vaps_set}
+vvaps vaps_s vss pwl(0 0 300n {vaps_set})
 rvaps vaps_s vaps 50
-vvrst vrst_s vss 2.3
+vvrst vrst_s vss pwl(0 0 300n 2.3)
 rvrst vrst_s vrst 50
-vvtest vtest_s vss 2.0
+vvtest vtest_s vss pwl(0 0 300n 2.0)
 rvtest vtest_s vtest 50
-iibias ibias vss 10u
+iibias ibias vss pwl(0 0 300n 10u)
 
 * Two-phase clock, 60 ns gaps, 2 ns edges
 vphi1 phi1_s vss pulse(0 {vddd} 50n 2n 2n 438n {period})
@@ -81,7 +81,7 @@ rexpose expose_s expose 1k
 vstart start_s vss pwl(0 0 {t_start} 0 {t_start+2n} {vddd} {t_start+1u} {vddd} {t_start+1u+2n} 0)
 rstart start_s start 1k
 vall all_s vss {vddd}
-rall all_s all 1k
+rall all_s all_in 1k
 vgain1 gain1_s vss {vddd}
 rgain1 gain1_s gain1 1k
 vgain2 gain2_s vss {vddd}
@@ -95,7 +95,7 @@ rcoef3 coef3 vss 1k
 * Tile, with 1 pF of the next stage on WOUT
 xtile pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + wout valid index0 index1 index2 index3
-+ phi1 phi2 rst_n start expose test coef0 coef1 coef2 coef3 all gain1 gain2
++ phi1 phi2 rst_n start expose test coef0 coef1 coef2 coef3 all_in gain1 gain2
 + ibias vref vrst vaps vtest vdd vddd vss tile
 cload wout vss 1p
 cvalid valid vss 20f
@@ -106,14 +106,18 @@ cindex3 index3 vss 20f
 
 .control
 set num_threads=1
+* Keep the default trtol, which ngspice lowers to 1 when XSPICE devices are present
+set xtrtol=7
 save v(vdd_s) v(vddd_s) v(xtile.sr1) v(phi1) v(valid) v(index0) v(index1) v(index2) v(index3) v(wout) v(vref) v(vaps)
 save v(xtile.pix0_0) v(xtile.pix0_1) v(xtile.pix0_2) v(xtile.pix0_3) v(xtile.pix1_0) v(xtile.pix1_1) v(xtile.pix1_2) v(xtile.pix1_3) v(xtile.pix2_0) v(xtile.pix2_1) v(xtile.pix2_2) v(xtile.pix2_3) v(xtile.pix3_0) v(xtile.pix3_1) v(xtile.pix3_2) v(xtile.pix3_3)
 save i(vvdd) i(vvddd)
 
-* Find the dark levels from a dark frame, then set VAPS 20 mV above the highest
+* Find the dark levels from a dark frame, then set VAPS 20 mV above the highest.
+* Both runs start from a supply ramp with uic, because the operating point of the
+* tile with its sequencer at unknown levels does not converge.
 alterparam light=0
 reset
-tran 2n 11u
+tran 2n 11u uic
 let vhalf = mean(v(vdd_s))/2
 meas tran t_sample when v(xtile.sr1)=$&vhalf fall=1 td=8.6u
 let dark = vector(16)
@@ -158,7 +162,7 @@ echo "vaps_v = $&vaps_new"
 alterparam light=1
 alterparam vaps_set = $&vaps_new
 reset
-tran 2n 43u
+tran 2n 43u uic
 let supply_power = -(i(vvdd)*v(vdd_s) + i(vvddd)*v(vddd_s))
 meas tran power_w avg supply_power from=9u to=43u
 let power = power_w*1e3

@@ -1,0 +1,204 @@
+// fourhaar sequencer
+
+`timescale 1ns / 1ns
+
+module sequencer (
+    input  logic       phi1,
+    input  logic       phi2,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       expose,
+    input  logic       test,
+    input  logic [3:0] coef,
+    input  logic       all,
+    input  logic       gain1,
+    input  logic       gain2,
+    output logic [3:0] rs,
+    output logic [3:0] rst,
+    output logic [3:0] dsel,
+    output logic       sr1,
+    output logic       sr2,
+    output logic [3:0] csa,
+    output logic [3:0] csb,
+    output logic       g1,
+    output logic       g2,
+    output logic       valid,
+    output logic [3:0] index
+);
+
+  // Phases, Gray coded
+  localparam logic [1:0] PHASE_A = 2'b00;
+  localparam logic [1:0] PHASE_B = 2'b01;
+  localparam logic [1:0] PHASE_C = 2'b11;
+  localparam logic [1:0] PHASE_D = 2'b10;
+
+  // Weight codes
+  localparam logic [1:0] Z = 2'b00;
+  localparam logic [1:0] P = 2'b01;
+  localparam logic [1:0] M = 2'b10;
+
+  // Pattern table, rows 3..0 then columns 3..0
+  function automatic logic [15:0] weights(input logic [3:0] pattern);
+    case (pattern)
+      4'd0:    weights = {P, P, P, P, P, P, P, P};
+      4'd1:    weights = {P, P, P, P, M, M, P, P};
+      4'd2:    weights = {M, M, P, P, P, P, P, P};
+      4'd3:    weights = {M, M, P, P, M, M, P, P};
+      4'd4:    weights = {Z, Z, M, P, Z, Z, P, P};
+      4'd5:    weights = {Z, Z, P, P, Z, Z, M, P};
+      4'd6:    weights = {Z, Z, M, P, Z, Z, M, P};
+      4'd7:    weights = {Z, Z, M, P, P, P, Z, Z};
+      4'd8:    weights = {Z, Z, P, P, M, P, Z, Z};
+      4'd9:    weights = {Z, Z, M, P, M, P, Z, Z};
+      4'd10:   weights = {M, P, Z, Z, Z, Z, P, P};
+      4'd11:   weights = {P, P, Z, Z, Z, Z, M, P};
+      4'd12:   weights = {M, P, Z, Z, Z, Z, M, P};
+      4'd13:   weights = {M, P, Z, Z, P, P, Z, Z};
+      4'd14:   weights = {P, P, Z, Z, M, P, Z, Z};
+      default: weights = {M, P, Z, Z, M, P, Z, Z};
+    endcase
+  endfunction
+
+  logic        ck;
+  logic [1:0]  phase;
+  logic        start_sync, start_prev, expose_sync, expose_prev;
+  logic        reset_pending, resetting, request, active;
+  logic [3:0]  pattern, coef_latched;
+  logic        all_latched, test_latched, gain1_latched, gain2_latched;
+  logic [15:0] current;
+
+  logic        start_rise, expose_rise, busy, frame_reset, accept;
+  logic        next_active;
+  logic [3:0]  next_pattern;
+  logic [15:0] next_weights;
+
+  assign ck = phi1 | phi2;
+
+  // Detect control edges
+  assign start_rise  = start_sync & ~start_prev;
+  assign expose_rise = expose_sync & ~expose_prev;
+  assign frame_reset = reset_pending | expose_rise;
+  assign busy        = frame_reset | resetting | request | active;
+  assign accept      = start_rise & ~busy;
+
+  // Choose the conversion that begins at the next A
+  always_comb begin
+    next_active  = 1'b0;
+    next_pattern = pattern;
+    if (frame_reset || resetting) begin
+      next_active = 1'b0;
+    end else if (request) begin
+      next_active  = 1'b1;
+      next_pattern = all_latched ? 4'd0 : coef_latched;
+    end else if (active && all_latched && pattern != 4'd15) begin
+      next_active  = 1'b1;
+      next_pattern = pattern + 4'd1;
+    end
+    next_weights = next_active ? weights(next_pattern) : '0;
+  end
+
+  // Reset parks the phase in D, so the first clock edge after rst_n rises must be a phi1 rise.
+  // Release rst_n while phi2 is high or in the gap before a phi1 rise, otherwise every phase
+  // decode runs against the wrong clock.
+  always_ff @(posedge ck or negedge rst_n) begin
+    if (!rst_n) begin
+      phase         <= PHASE_D;
+      start_sync    <= 1'b0;
+      start_prev    <= 1'b0;
+      expose_sync   <= 1'b0;
+      expose_prev   <= 1'b0;
+      reset_pending <= 1'b0;
+      resetting     <= 1'b0;
+      request       <= 1'b0;
+      active        <= 1'b0;
+      pattern       <= 4'd0;
+      current       <= '0;
+      coef_latched  <= 4'd0;
+      all_latched   <= 1'b0;
+      test_latched  <= 1'b0;
+      gain1_latched <= 1'b1;
+      gain2_latched <= 1'b1;
+      rs            <= 4'b1111;
+      rst           <= 4'b0000;
+      g1            <= 1'b0;
+      g2            <= 1'b0;
+      index         <= 4'd0;
+    end else begin
+      // Advance the phase
+      case (phase)
+        PHASE_A: phase <= PHASE_B;
+        PHASE_B: phase <= PHASE_C;
+        PHASE_C: phase <= PHASE_D;
+        default: phase <= PHASE_A;
+      endcase
+
+      // Sample the controls
+      start_sync  <= start;
+      start_prev  <= start_sync;
+      expose_sync <= expose;
+      expose_prev <= expose_sync;
+
+      // Latch the readout settings
+      if (accept) begin
+        request       <= 1'b1;
+        all_latched   <= all;
+        coef_latched  <= coef;
+        test_latched  <= test;
+        gain1_latched <= gain1;
+        gain2_latched <= gain2;
+      end
+
+      // Queue a frame reset, which drops a readout in progress
+      if (expose_rise) begin
+        reset_pending <= 1'b1;
+        request       <= 1'b0;
+      end
+
+      // Load the next pattern, row sample states, frame reset and gain on entering A
+      if (phase == PHASE_D) begin
+        active  <= next_active;
+        pattern <= next_pattern;
+        current <= next_weights;
+        for (int i = 0; i < 4; i++) rs[i] <= next_weights[8+2*i +: 2] != P;
+        if (frame_reset) begin
+          reset_pending <= 1'b0;
+          resetting     <= 1'b1;
+          rst           <= 4'b1111;
+        end else if (resetting) begin
+          resetting <= 1'b0;
+          rst       <= 4'b0000;
+        end else if (request) begin
+          request <= 1'b0;
+          g1      <= ~gain1_latched;
+          g2      <= ~gain2_latched;
+        end
+      end
+
+      // Move the rows to their hold states on entering B
+      if (phase == PHASE_A)
+        for (int i = 0; i < 4; i++) rs[i] <= current[8+2*i +: 2] != M;
+
+      // Publish the index on entering D
+      if (phase == PHASE_C && active) index <= pattern;
+    end
+  end
+
+  // Gate every switch with the level of its own phase clock
+  always_comb begin
+    sr1 = (phase == PHASE_A) & phi1;
+    sr2 = ((phase == PHASE_A) | (phase == PHASE_C)) & phi1;
+    for (int j = 0; j < 4; j++) begin
+      csa[j] = ((phase == PHASE_C) & (current[2*j +: 2] == P) & phi1)
+             | ((phase == PHASE_D) & (current[2*j +: 2] == M) & phi2);
+      csb[j] = ((phase == PHASE_A) & phi1)
+             | ((phase == PHASE_B) & phi2)
+             | ((phase == PHASE_C) & (current[2*j +: 2] != P) & phi1)
+             | ((phase == PHASE_D) & (current[2*j +: 2] != M) & phi2);
+    end
+    valid = (phase == PHASE_D) & phi2 & active;
+  end
+
+  // Test mode is not built. TEST is latched at start and a readout runs normal conversions.
+  assign dsel = 4'b0000;
+
+endmodule
