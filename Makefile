@@ -11,7 +11,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := pixel ota transmission_gate level_shifter delay_cell bias_network drain_select
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES := tile column_linearity settle_column settle_summing pixel_gain noise stability startup
+BENCHES := tile column_linearity settle_column settle_summing pixel_gain noise stability startup drivers
 
 .PHONY: all netlists rtl readout check test signoff pending clean $(BENCHES:%=bench-%)
 
@@ -25,6 +25,10 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/$(@D) -N $(@F) $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Regenerate the stability deck from its case table
+benches/stability.sp: tools/stability_deck.py
+	$(PYTHON) $<
 
 $(BENCHES:%=bench-%): bench-%: netlists rtl
 	signoff sim $(CONFIG) $* --corner $(CORNER)

@@ -59,7 +59,7 @@ module sequencer (
     endcase
   endfunction
 
-  logic        ck;
+  logic        ck, run_n;
   logic [1:0]  phase;
   logic        start_sync, start_prev, expose_sync, expose_prev;
   logic        reset_pending, resetting, request, active;
@@ -97,11 +97,14 @@ module sequencer (
     next_weights = next_active ? weights(next_pattern) : '0;
   end
 
-  // Reset parks the phase in D, so the first clock edge after rst_n rises must be a phi1 rise.
-  // Release rst_n while phi2 is high or in the gap before a phi1 rise, otherwise every phase
-  // decode runs against the wrong clock.
-  always_ff @(posedge ck or negedge rst_n) begin
-    if (!rst_n) begin
+  // Release the reset at a phi2 fall. The phase sits in D during reset, and the first
+  // clock edge after the release is then a phi1 rise, wherever rst_n itself rises.
+  always_ff @(negedge phi2 or negedge rst_n)
+    if (!rst_n) run_n <= 1'b0;
+    else run_n <= 1'b1;
+
+  always_ff @(posedge ck or negedge run_n) begin
+    if (!run_n) begin
       phase         <= PHASE_D;
       start_sync    <= 1'b0;
       start_prev    <= 1'b0;

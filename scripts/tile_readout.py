@@ -58,13 +58,15 @@ def sample(table, name, instant):
     return float(np.interp(instant, table["time"], table[name]))
 
 
-def conversions(table):
-    """Yield (index, A end, C end, sampling edge) for every valid conversion."""
+def conversions(table, start=0.0):
+    """Return (index, A end, C end, sampling edge) of every conversion read after start."""
     time = table["time"]
     logic = 0.5 * float(np.max(table["v(phi1)"]))
     phi1_falls = crossings(time, table["v(phi1)"], logic, rising=False)
     found = []
     for edge in crossings(time, table["v(valid)"], logic, rising=False):
+        if edge < start:
+            continue
         earlier = phi1_falls[phi1_falls < edge]
         if len(earlier) < 2:
             raise ReadoutError(f"valid falls at {edge:.3e} s without two phi1 phases before it")
@@ -94,10 +96,10 @@ def expected(table, a_end, c_end, edge, index, gain):
     return haar.expected_output(sample(table, "v(vref)", edge), terms, gain)
 
 
-def evaluate(table, gain=1.0 / 16.0):
+def evaluate(table, gain=1.0 / 16.0, start=0.0):
     """Return (index, coefficient, expected) for each read, both against VREF, and the worst error."""
     results = []
-    for index, a_end, c_end, edge in conversions(table):
+    for index, a_end, c_end, edge in conversions(table, start):
         vref = sample(table, "v(vref)", edge)
         output = sample(table, "v(wout)", edge) - vref
         results.append((index, output, expected(table, a_end, c_end, edge, index, gain) - vref))
@@ -112,10 +114,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/tile.dat)")
     parser.add_argument("--gain", type=float, default=1.0 / 16.0)
+    parser.add_argument("--from", dest="start", type=float, default=0.0,
+                        help="ignore conversions read before this time (s)")
     args = parser.parse_args(argv)
     path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tile.dat")
     try:
-        results, worst = evaluate(load_table(path), args.gain)
+        results, worst = evaluate(load_table(path), args.gain, args.start)
     except ReadoutError as error:
         print(f"tile_readout: {error}", file=sys.stderr)
         return 1

@@ -98,6 +98,15 @@ def test_low_pass_value_and_sign():
     assert low_pass < 0
 
 
+def test_conversions_before_start_are_ignored():
+    order = [0] + list(range(16))
+    table = build_table({0: 0.003}, order=order)
+    with pytest.raises(tile_readout.ReadoutError):
+        tile_readout.evaluate(table)
+    _, worst = tile_readout.evaluate(table, start=4.5e-6)
+    assert worst == pytest.approx(0.003, abs=2e-5)
+
+
 def test_missing_coefficient_fails():
     with pytest.raises(tile_readout.ReadoutError):
         tile_readout.evaluate(build_table(order=range(15)))
