@@ -37,7 +37,7 @@ $(BENCHES:%=bench-%): bench-%: netlists rtl
 readout: netlists rtl
 	signoff sim $(CONFIG) tile --corner tt
 	$(PYTHON) scripts/plot_readout.py build/signoff/fourhaar.sim.tile/spec/tile/tt/tile.dat build/readout.png \
-	  --title "tile at tt, schematic"
+	  --from 9.1e-6 --title "tile at tt, schematic"
 
 test:
 	$(PYTHON) -m pytest -q tests

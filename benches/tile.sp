@@ -16,7 +16,7 @@
 .param s4=0.80  s5=0.10  s6=0.50  s7=0.30
 .param s8=0.40  s9=0.70  s10=0.00 s11=0.80
 .param s12=0.60 s13=0.20 s14=0.80 s15=0.15
-.param cpd=24f follower_gain=0.84
+.param cpd=24.7f follower_gain=0.84
 .param iscale={cpd/(follower_gain*(t_light_end-t_light))}
 xd0 pd0 vss ddnwpsub l=12u w=12u
 iph0 pd0 vss pwl(0 0 {t_light} 0 {t_light+2n} {iscale*s0} {t_light_end} {iscale*s0} {t_light_end+2n} 0)

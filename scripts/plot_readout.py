@@ -19,11 +19,13 @@ def main(argv=None):
     parser.add_argument("table", help="wrdata file written by the tile bench")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--title", default="tile readout")
+    parser.add_argument("--from", dest="start", type=float, default=0.0,
+                        help="ignore conversions read before this time (s)")
     args = parser.parse_args(argv)
 
     # Evaluate the run
     try:
-        results, worst = tile_readout.evaluate(tile_readout.load_table(args.table))
+        results, worst = tile_readout.evaluate(tile_readout.load_table(args.table), start=args.start)
     except tile_readout.ReadoutError as error:
         print(f"plot_readout: {error}", file=sys.stderr)
         return 1
