@@ -13,10 +13,10 @@ rphi1 phi1_source phi1 100
 rphi2 phi2_source phi2 100
 
 * Start a full readout and drop it after two conversions with a new exposure.
-* Reset is released before the first phi1 rise, so that the first phase is A.
+* The sequencer releases its reset at the first phi2 fall, near 1.04 us.
 vrst_n rst_n_source 0 pwl(0 0 40n 0 42n {vddd})
-vstart start_source 0 pwl(0 0 50n 0 52n {vddd} 1050n {vddd} 1052n 0)
-vexpose expose_source 0 pwl(0 0 4850n 0 4852n {vddd} 5850n {vddd} 5852n 0)
+vstart start_source 0 pwl(0 0 1150n 0 1152n {vddd} 2150n {vddd} 2152n 0)
+vexpose expose_source 0 pwl(0 0 5850n 0 5852n {vddd} 6850n {vddd} 6852n 0)
 rrst_n rst_n_source rst_n 100
 rstart start_source start 100
 rexpose expose_source expose 100
@@ -197,11 +197,11 @@ save i(vvdd) i(vvddd) vdd vddd phi1 phi2 rst_n start expose all_in gain1 gain2 c
 + xctl.csb0_ls xctl.csb1_ls xctl.csb2_ls xctl.csb3_ls
 + xctl.csa0_ls_b xctl.csa1_ls_b xctl.csa2_ls_b xctl.csa3_ls_b
 + xctl.csb0_ls_b xctl.csb1_ls_b xctl.csb2_ls_b xctl.csb3_ls_b
-tran 20n 8.2u
+tran 20n 9.2u
 
 * Report the supply power over the two conversions, loads included
-meas tran vdd_current avg i(vvdd) from=2.1u to=6.1u
-meas tran vddd_current avg i(vvddd) from=2.1u to=6.1u
+meas tran vdd_current avg i(vvdd) from=3.1u to=7.1u
+meas tran vddd_current avg i(vvddd) from=3.1u to=7.1u
 let driver_power = -(vdd_current * v(vdd)[0] + vddd_current * v(vddd)[0]) * 1e6
 echo "driver_power_uw = $&driver_power"
 

@@ -162,7 +162,10 @@ class Run:
         return None
 
     def phases(self):
-        """Whole clock phases after reset is released, as (name, start, end) from phase A on."""
+        """Whole clock phases after reset is released, as (name, start, end) from phase A on.
+
+        The sequencer releases its reset at the first phi2 fall after rst_n rises.
+        """
         pulses = [(start, "phi1") for start in self.edges("phi1", 1)] \
             + [(start, "phi2") for start in self.edges("phi2", 1)]
         pulses.sort()
@@ -170,7 +173,10 @@ class Run:
         released = self.edges("rst_n", 1)
         if len(released) == 0:
             raise ValueError("rst_n is never released")
-        pulses = [pulse for pulse in pulses if pulse[0] > released[0]]
+        inside = [end for end in ends["phi2"] if end > released[0]]
+        if not inside:
+            raise ValueError("phi2 never falls after rst_n is released")
+        pulses = [pulse for pulse in pulses if pulse[0] > inside[0]]
         if not pulses or pulses[0][1] != "phi1":
             raise ValueError("the first clock after reset is not phi1")
         phases = []

@@ -27,6 +27,28 @@ The output follows
 
 where RS(i) and CS(j) are the row and column weights of the coefficient. At the highest gain (C1 = 4 Cpix, C2 = 16 Cpix) the factor is 1/16, so a 0.8 V swing on all sixteen pixels gives an LL output 0.8 V below VREF.
 
+## Pins
+
+| pin | level | meaning |
+| --- | --- | --- |
+| VDD, VSS | 3.0 to 3.6 V | analog supply and the only ground |
+| VDDD | 1.08 to 1.32 V | sequencer and level-shifter inputs |
+| IBIAS | 10 uA | reference current sunk out of the tile |
+| VREF | 1.6 V | virtual ground of both stages and output zero, 50 ohm or less |
+| VRST | 2.3 V | pixel reset level |
+| VAPS | dark level + 20 mV, near 1.48 V | plate level of a selected row, 50 ohm or less |
+| VTEST | 1.45 to 2.3 V | tester level for the production test |
+| PD[15:0] | | photodiode nodes, pixel (i, j) on PD[4i + j] |
+| PHI1, PHI2 | VDDD | two-phase non-overlapping 1 MHz clock |
+| RST_N | VDDD | asynchronous reset, released inside at a PHI2 fall |
+| EXPOSE | VDDD | a rise resets every pixel to VRST for 2 us, then the pixels integrate |
+| START | VDDD | reads coefficient COEF, or all sixteen in index order when ALL is high |
+| COEF[3:0], ALL, GAIN1, GAIN2, TEST | VDDD | latched at START; GAIN1 and GAIN2 high select C1 = 4 Cpix and C2 = 16 Cpix |
+| WOUT | VREF - 0.85 V to VREF + 0.4 V | coefficient output, for a load of 1 pF |
+| VALID, INDEX[3:0] | VDDD | VALID is high for the last 440 ns of a conversion, and WOUT must be sampled at its fall, when it holds coefficient INDEX |
+
+A 3T pixel integrates until it is sampled, so the light must end before START (a shutter or pulsed light). START never resets the pixels, so you can read one image several times. VAPS is calibrated on the chip 20 mV above the highest dark level of the tile's pixels, so that a follower whose plate is held at VAPS is cut off. One conversion takes 2 us, in four phases A to D, and the sixteen take 32 us.
+
 ## Results
 
 RESULTS_TABLE
