@@ -36,6 +36,7 @@ $(BENCHES:%=bench-%): bench-%: netlists rtl
 # Read the test image at tt and plot the coefficients
 readout: netlists rtl
 	signoff sim $(CONFIG) tile --corner tt
+	$(PYTHON) scripts/tile_readout.py build/signoff/fourhaar.sim.tile/spec/tile/tt/tile.dat --from 9.1e-6 --table
 	$(PYTHON) scripts/plot_readout.py build/signoff/fourhaar.sim.tile/spec/tile/tt/tile.dat build/readout.png \
 	  --from 9.1e-6 --title "tile at tt, schematic"
 

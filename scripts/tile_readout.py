@@ -116,6 +116,7 @@ def main(argv=None):
     parser.add_argument("--gain", type=float, default=1.0 / 16.0)
     parser.add_argument("--from", dest="start", type=float, default=0.0,
                         help="ignore conversions read before this time (s)")
+    parser.add_argument("--table", dest="as_table", action="store_true", help="print a table in place of figures")
     args = parser.parse_args(argv)
     path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tile.dat")
     try:
@@ -123,6 +124,12 @@ def main(argv=None):
     except ReadoutError as error:
         print(f"tile_readout: {error}", file=sys.stderr)
         return 1
+    if args.as_table:
+        print("index  tile (mV)  equation (mV)  error (mV)")
+        for index, output, value in sorted(results):
+            print(f"{index:5d}  {output * 1e3:9.3f}  {value * 1e3:13.3f}  {(output - value) * 1e3:10.3f}")
+        print(f"worst error {worst * 1e3:.3f} mV")
+        return 0
     for index, output, value in sorted(results):
         print(f"coefficient_{index:02d}_mv = {output * 1e3:.3f}")
         print(f"expected_{index:02d}_mv = {value * 1e3:.3f}")

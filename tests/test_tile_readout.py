@@ -122,6 +122,16 @@ def test_main_prints_figures(tmp_path, capsys):
     assert "coefficient_15_mv" in figures and "expected_00_mv" in figures
 
 
+def test_table_lists_every_coefficient(tmp_path, capsys):
+    path = tmp_path / "tile.dat"
+    write_table(path, build_table({4: 0.002}))
+    assert tile_readout.main([str(path), "--table"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 18
+    assert float(lines[5].split()[3]) == pytest.approx(2.0, abs=0.02)
+    assert lines[-1] == "worst error 2.000 mV"
+
+
 def test_missing_file_fails(tmp_path):
     assert tile_readout.main([str(tmp_path / "absent.dat")]) == 1
 

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan of the tile was reviewed before any design work by reviewers who had only the specification and the plan. A second reading of the plan raised two more cases (11 and 12), which nothing simulated before them. The table keeps each failing case, its severity, the fix and the bench, row or run that covers it. Figures name their run. "Full run" means the whole ``signoff run signoff/fourhaar.toml`` on commit e452f07, at schematic level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - RS could change only at a PHI2 rise, so it reached the next pattern's sample state at the start of D while the column stage still drives the -1 columns. h1 x h1 followed by LL on a uniform 0.8 V image reads 0.2 V instead of 0.
+     - fatal
+     - The sequencer loads the sample state of RS at the clock edge that enters A and the hold state at the edge that enters B, and never changes RS in C or D.
+     - Tile bench: the sixteen are read in index order, so h0 x h1 (index 1, -1 columns) is followed by a row change (index 2), and so are 3 to 4, 5 to 6, 8 to 9, 11 to 12 and 14 to 15. Full run: coefficient_error 0.39 mV (tt), 0.73 mV (ss_cold), 0.28 mV (ff_hot). The drivers bench compares every switch with the phase table (switch_sequence, 0 errors at tt, ss_cold and ff_hot in ``signoff sim drivers``).
+   * - 2
+     - SR2 and CSA or CSB opened on the same PHI1 fall. A plate that floats before SR2 opens keeps 1 to 2 fC that depend on Vamp, several mV on LL.
+     - serious
+     - CSA and CSB pass through a delay cell after their level shifter (two long-channel stages into 50 fF units), so SR2 always opens first.
+     - drivers bench, row sr2_lead: 10.79 ns at tt, 12.24 ns at ss_cold and 10.01 ns at ff_hot (``signoff sim drivers`` at each corner). The tile bench reads every coefficient with these drivers at every corner. A run of the summing stage alone against Vamp has not been made.
+   * - 3
+     - A 3T pixel keeps integrating through the 32 us readout, so a full-scale pixel saturates by the third pattern and weight-0 pixels move charge within a conversion.
+     - serious
+     - The benches end the photocurrent before the first conversion, the equation takes each Vint at the instant its stage samples it, weight 0 is RS high in both phases, and the README tells the user that the light must end before START.
+     - Tile bench: light from 7.6 to 10.6 us, first conversion at 13.05 us, each Vint taken at its own sampling instant by scripts/tile_readout.py.
+   * - 4
+     - With RS high the pixel bias flows from VAPS through the row switch (1.8 mV per pixel for a 1/0.45 switch), VAPS has a source drop and a kick at the B edge, and a VAPS below the dark level makes the follower fight the switch.
+     - serious
+     - Row switch 4/0.45 um (cells/pixel.sch). The tile bench finds the dark levels from a dark LL conversion and sets VAPS 20 mV above the highest. VAPS and VREF enter through 50 ohm and are decoupled on the tile by 40 units (2 pF) each. VREF is 1.6 V.
+     - Tile bench, full run: highest dark level 1.4619 V and VAPS 1.4819 V at tt. VAPS 30 mV low and high has not been run yet, which keeps the corners open.
+   * - 5
+     - The accuracy budget counted one OTA offset and 1.5 mV of finite gain. Both offsets reach WOUT for LL, and 66 dB gives 1.8 mV.
+     - minor
+     - Budget rebuilt with both offsets, the VAPS path and an A0 of 70 dB at tt and 66 dB at every corner.
+     - Stability bench prints column_a0_db and summing_a0_db in reset (77.38 and 77.35 dB at tt, 77.05 and 77.02 dB at ss_cold, 77.49 and 77.47 dB at ff_hot, ``signoff sim stability`` at each corner). Tile bench at every corner (row 1).
+   * - 6
+     - The noise budget left out each OTA's noise stored when its reset switch opens. The total is near 0.40 mV, not 0.27 mV.
+     - minor, serious for the reported figure
+     - Both terms added. The noise bench takes each term from .noise of the configuration in which it is sampled and reports one estimate.
+     - Noise bench, full run: 282.6 uV (tt), 254.1 uV (ss_cold), 327.0 uV (ff_hot).
+   * - 7
+     - The CPU estimate was about three times low, so the test-mode tile run alone would be 10 to 14 minutes a corner.
+     - serious
+     - The tile deck was timed at tt before the other benches were written, and every bench sets ``minutes``. The test-mode run will be split into four pattern groups.
+     - ``signoff sim tile --corner tt``: 16 min 16 s of CPU for a 45 us run. Full run: 16 min 50 s on 8 cores.
+   * - 8
+     - A VTEST of 1.3 V steps Vint past full scale, and the reset PMOS injects a charge that depends on the drain level, which a model of capacitor ratios alone misses.
+     - serious
+     - VTEST 1.45 to 2.3 V. The model will take the pixel's reset transfer from a pixel block run at each corner.
+     - Not built yet: the model and test mode are in signoff/pending.
+   * - 9
+     - The column OTA in reset has feedback factor 1 and a load near 120 fF, so its unity-gain frequency reaches the folding pole and the phase margin falls near 45 degrees.
+     - serious
+     - 0.8 pF of compensation (16 units) on the OTA output.
+     - Stability bench, 16 configurations per corner (column in reset and hold, both C1 settings, rows low and high; summing in reset and hold, both C2 settings, inputs on VREF or on the columns). Full run: column 71.3, 69.0 and 72.2 degrees, summing 76.9, 76.3 and 77.7 degrees at tt, ss_cold and ff_hot.
+   * - 10
+     - Column linearity measured against photodiode steps counts the follower's own curvature.
+     - minor
+     - The swing is the measured Vint - VAPS of the four pixels.
+     - column_linearity bench with scripts/column_linearity.py. Full run: 0.054, 0.037 and 0.086 mV at tt, ss_cold and ff_hot.
+   * - 11
+     - No pin sets the exposure, and it was open whether START resets the pixels. With a 4 us integration window a dim pixel moves by under 2 mV, and a second START would either erase the image or start nothing.
+     - serious
+     - An EXPOSE pin was added. Its rise resets every pixel to VRST for 2 us, and then the pixels integrate. START only converts, with COEF and ALL latched, so one image can be read again.
+     - Tile bench: EXPOSE, then a dark START and a START of all sixteen, read with 0.39 mV worst error at tt. Reading one image twice has not been simulated.
+   * - 12
+     - VALID was asserted at the start of D while WOUT still settles, and a converter that samples at VALID's rise reads a value near VREF.
+     - serious
+     - VALID is high in D with PHI2, and its fall (the PHI2 fall of D) is the sampling edge. SR2 stays open until the next PHI1 rise.
+     - Tile bench reads WOUT at VALID's fall. The model's WOUT must read invalid until 400 ns after the hold edge, which is listed with the model in signoff/pending.

@@ -51,7 +51,30 @@ A 3T pixel integrates until it is sampled, so the light must end before START (a
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with junction areas and estimated wire loads. None is from an extracted layout or from the model yet, because neither exists. Unless a row says otherwise, the figures come from one whole `signoff run signoff/fourhaar.toml` on commit e452f07 (16 min 50 s on 8 cores, 69 min of CPU), which ended in SIGNOFF OPEN with every transistor row met. The worst corner is named.
+
+| row | figure | limit | worst at | source |
+| --- | --- | --- | --- | --- |
+| readout_tt (tile bench) | 0.39 mV | at most 8 mV | tt | schematic |
+| coefficient_error (tile bench) | 0.73 mV | at most 8 mV | ss_cold (tt 0.39, ff_hot 0.28) | schematic |
+| power (tile bench) | 1.31 mW | at most 2.2 mW | tt | schematic |
+| column_linearity | 0.086 mV | at most 4 mV (stretch 2 mV) | ff_hot | schematic, not yet extracted |
+| settling_column | 0.022 mV | at most 0.5 mV | ff_hot, C1 = 4 units | schematic, not yet extracted |
+| settling_summing | 0.022 mV | at most 0.5 mV | ff_hot, C2 = 16 units | schematic |
+| pixel_gain_sigma | 0.218 % | at most 0.3 % | tt, 30 mismatch samples | schematic |
+| noise (estimate from .noise) | 327 uV rms | at most 800 uV (stretch 400 uV) | ff_hot | schematic |
+| stability_column | 69.0 degrees | at least 60 | ss_cold | schematic |
+| stability_summing | 76.3 degrees | at least 60 | ss_cold | schematic |
+| startup | 0 % | at most 5 % | every corner | schematic |
+| sr2_lead (drivers bench, `signoff sim` at each corner) | 10.0 ns (tt 10.8, ss_cold 12.2) | at least 5 ns | ff_hot | schematic |
+| switch_sequence (drivers bench, same runs) | 0 | 0 | every corner | schematic |
+| model_agreement, sequencer_bench, sequencer_reset, flow_routing, flow_setup, flow_hold | not measured | | | not built yet, listed in signoff/pending |
+
+The tile deck takes 16 min of CPU at tt (`signoff sim signoff/fourhaar.toml tile --corner tt`, 16 min 16 s), so every bench carries a `minutes` limit and the tile's is 45. The image below is the tt tile run of the same sign-off run, with each coefficient beside the equation. The errors are all below 0.4 mV at tt.
+
+![Sixteen coefficients at tt](doc/readout_tt.png)
+
+What is not built yet is listed in signoff/pending: the real-number model, the test mode (TEST is latched and ignored), the self-checking sequencer bench and reset test, the OpenROAD flow of the sequencer, the column amplifier layout, the datasheet and the planted faults. The corners are not closed either, because the crossed corners and VAPS 30 mV off have not been run outside CI.
 
 ## Running
 
