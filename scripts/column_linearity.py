@@ -6,47 +6,27 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waveforms  # noqa: E402
+from waveforms import crossings, sample  # noqa: E402
+
 PIXELS = [f"v(pix{row})" for row in range(4)]
 NEEDED = ["v(sr1)", "v(csa)", "v(amp)", "v(vref)", "v(vaps)"] + PIXELS
 LEAST_POINTS = 9
 LEAST_SPAN = 0.7
 
 
-class LinearityError(Exception):
+class LinearityError(waveforms.WaveformError):
     pass
 
 
 def load_table(path):
-    """Read a wrdata table with a header of vector names."""
-    if not os.path.isfile(path):
-        raise LinearityError(f"no waveform file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header or header[0] != "time":
-            raise LinearityError(f"{path} has no header of vector names")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise LinearityError(f"{path}: unreadable line ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != len(header):
-        raise LinearityError(f"{path}: {data.shape[1] if data.size else 0} columns under {len(header)} names")
-    table = {name: data[:, column] for column, name in enumerate(header)}
-    missing = [name for name in NEEDED if name not in table]
-    if missing:
-        raise LinearityError(f"{path} lacks {', '.join(missing)}")
-    return table
+    return waveforms.load_table(path, NEEDED)
 
 
 def falls(time, signal):
     """Times at which a switch control falls through half its high level, interpolated."""
-    level = 0.5 * float(np.max(signal))
-    above = signal > level
-    marks = np.nonzero(above[:-1] & ~above[1:])[0]
-    return np.array([time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k]) for k in marks])
-
-
-def sample(table, name, instant):
-    return float(np.interp(instant, table["time"], table[name]))
+    return crossings(time, signal, 0.5 * float(np.max(signal)), rising=False)
 
 
 def conversions(table):
@@ -91,7 +71,7 @@ def main(argv=None):
         print(f"Reading {path}")
         points = conversions(load_table(path))
         gain, offset, residuals = fit(points)
-    except LinearityError as error:
+    except waveforms.WaveformError as error:
         print(f"column_linearity: {error}", file=sys.stderr)
         return 1
     for k, ((swing, output), residual) in enumerate(zip(points, residuals)):

@@ -12,6 +12,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import tile_readout  # noqa: E402
+import waveforms  # noqa: E402
 
 
 def main(argv=None):
@@ -26,7 +27,7 @@ def main(argv=None):
     # Evaluate the run
     try:
         results, worst = tile_readout.evaluate(tile_readout.load_table(args.table), start=args.start)
-    except tile_readout.ReadoutError as error:
+    except waveforms.WaveformError as error:
         print(f"plot_readout: {error}", file=sys.stderr)
         return 1
     results.sort()

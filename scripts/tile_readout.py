@@ -8,54 +8,23 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import haar  # noqa: E402
+import waveforms  # noqa: E402
+from waveforms import crossings, sample  # noqa: E402
 
 PIXEL = "v(xtile.pix{i}_{j})"
 
 
-class ReadoutError(Exception):
+class ReadoutError(waveforms.WaveformError):
     pass
 
 
+NEEDED = ["v(phi1)", "v(valid)", "v(wout)", "v(vref)", "v(vaps)"] \
+    + [f"v(index{bit})" for bit in range(4)] \
+    + [PIXEL.format(i=i, j=j) for i in range(4) for j in range(4)]
+
+
 def load_table(path):
-    """Read a wrdata table with a header of vector names."""
-    if not os.path.isfile(path):
-        raise ReadoutError(f"no waveform file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header or header[0] != "time":
-            raise ReadoutError(f"{path} has no header of vector names")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise ReadoutError(f"{path}: unreadable line ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != len(header):
-        raise ReadoutError(f"{path}: {data.shape[1] if data.size else 0} columns under {len(header)} names")
-    table = {name: data[:, column] for column, name in enumerate(header)}
-    needed = ["v(phi1)", "v(valid)", "v(wout)", "v(vref)", "v(vaps)"]
-    needed += [f"v(index{bit})" for bit in range(4)]
-    needed += [PIXEL.format(i=i, j=j) for i in range(4) for j in range(4)]
-    missing = [name for name in needed if name not in table]
-    if missing:
-        raise ReadoutError(f"{path} lacks {', '.join(missing)}")
-    return table
-
-
-def crossings(time, signal, level, rising):
-    """Times at which signal crosses level in one direction, interpolated."""
-    above = signal > level
-    if rising:
-        marks = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        marks = np.nonzero(above[:-1] & ~above[1:])[0]
-    result = []
-    for k in marks:
-        v0, v1 = signal[k], signal[k + 1]
-        result.append(time[k] + (level - v0) * (time[k + 1] - time[k]) / (v1 - v0))
-    return np.array(result)
-
-
-def sample(table, name, instant):
-    return float(np.interp(instant, table["time"], table[name]))
+    return waveforms.load_table(path, NEEDED)
 
 
 def conversions(table, start=0.0):
@@ -121,7 +90,7 @@ def main(argv=None):
     path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tile.dat")
     try:
         results, worst = evaluate(load_table(path), args.gain, args.start)
-    except ReadoutError as error:
+    except waveforms.WaveformError as error:
         print(f"tile_readout: {error}", file=sys.stderr)
         return 1
     if args.as_table:
