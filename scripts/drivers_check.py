@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+from waveforms import crossings
+
 ROWS = range(4)
 COLUMNS = range(4)
 PHASES = "ABCD"
@@ -119,18 +121,6 @@ def need(waves, name):
     return waves[name]
 
 
-def crossings(time, values, level, direction):
-    """Interpolated times at which VALUES cross LEVEL, rising (+1) or falling (-1)."""
-    above = values > level
-    if direction > 0:
-        steps = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        steps = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = values[steps], values[steps + 1]
-    t0, t1 = time[steps], time[steps + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def value_at(time, values, when):
     return float(np.interp(when, time, values))
 
@@ -149,7 +139,7 @@ class Run:
 
     def edges(self, name, direction, swing=None):
         swing = self.swing(name) if swing is None else swing
-        return crossings(self.time, need(self.waves, name), swing / 2, direction)
+        return crossings(self.time, need(self.waves, name), swing / 2, rising=direction > 0)
 
     def level(self, name, when):
         """Logic level of a node, or None when it is more than 10% of the swing from a rail."""

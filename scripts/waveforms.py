@@ -34,11 +34,12 @@ def crossings(time, signal, level, rising):
     """Times at which signal crosses level in one direction, interpolated."""
     above = signal > level
     if rising:
-        marks = np.nonzero(~above[:-1] & above[1:])[0]
+        steps = np.nonzero(~above[:-1] & above[1:])[0]
     else:
-        marks = np.nonzero(above[:-1] & ~above[1:])[0]
-    return np.array([time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
-                     for k in marks])
+        steps = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = signal[steps], signal[steps + 1]
+    t0, t1 = time[steps], time[steps + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def sample(table, name, instant):
