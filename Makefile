@@ -33,12 +33,16 @@ benches/stability.sp: tools/stability_deck.py
 $(BENCHES:%=bench-%): bench-%: netlists rtl
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-# Read the test image at tt and plot the coefficients
+# Read the test image at tt and plot the coefficients. Conversions before the tile
+# bench's VAPS calibration stop (9.1 us) are the dark frame and are skipped.
+TILE_WAVES := build/signoff/fourhaar.sim.tile/spec/tile/tt/tile.dat
+READOUT_FROM := 9.1e-6
+
 readout: netlists rtl
 	signoff sim $(CONFIG) tile --corner tt
-	$(PYTHON) scripts/tile_readout.py build/signoff/fourhaar.sim.tile/spec/tile/tt/tile.dat --from 9.1e-6 --table
-	$(PYTHON) scripts/plot_readout.py build/signoff/fourhaar.sim.tile/spec/tile/tt/tile.dat build/readout.png \
-	  --from 9.1e-6 --title "tile at tt, schematic"
+	$(PYTHON) scripts/tile_readout.py $(TILE_WAVES) --from $(READOUT_FROM) --table
+	$(PYTHON) scripts/plot_readout.py $(TILE_WAVES) build/readout.png --from $(READOUT_FROM) \
+	  --title "tile at tt, schematic"
 
 test:
 	$(PYTHON) -m pytest -q tests
