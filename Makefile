@@ -9,7 +9,7 @@ CORNER ?= tt
 PYTHON ?= python3
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := pixel ota transmission_gate level_shifter delay_cell bias_network drain_select
+LEAVES := pixel ota transmission_gate level_shifter delay_cell bias_network drain_select gain_driver
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := tile column_linearity settle_column settle_summing pixel_gain noise stability startup drivers
 

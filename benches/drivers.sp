@@ -52,7 +52,7 @@ xctl phi1 phi2 rst_n start expose test coef0 coef1 coef2 coef3 all_in gain1 gain
 + rs0 rs1 rs2 rs3 rst0_b rst1_b rst2_b rst3_b
 + dsel0 dsel0_b dsel1 dsel1_b dsel2 dsel2_b dsel3 dsel3_b sr1 sr1_b sr2 sr2_b
 + csa0 csa0_b csa1 csa1_b csa2 csa2_b csa3 csa3_b csb0 csb0_b csb1 csb1_b csb2 csb2_b csb3 csb3_b
-+ g1 g1_b g2 g2_b valid index0 index1 index2 index3 vdd vddd 0 control
++ g1 tie1 g2 tie2 valid index0 index1 index2 index3 vdd vddd 0 control
 
 * Model a row line with its four row-switch gates
 .subckt row_load line vaps vss
@@ -124,22 +124,41 @@ xsr2 sr2 sr2_b vref vdd 0 switch_load
 csr2 sr2 0 10f
 csr2_b sr2_b 0 10f
 
-* Load the gain lines with two switches in every stage
-xg1a g1 g1_b vref vdd 0 switch_load
-xg1b g1 g1_b vref vdd 0 switch_load
-xg1c g1 g1_b vref vdd 0 switch_load
-xg1d g1 g1_b vref vdd 0 switch_load
-xg1e g1 g1_b vref vdd 0 switch_load
-xg1f g1 g1_b vref vdd 0 switch_load
-xg1g g1 g1_b vref vdd 0 switch_load
-xg1h g1 g1_b vref vdd 0 switch_load
-xg2a g2 g2_b vref vdd 0 switch_load
-xg2b g2 g2_b vref vdd 0 switch_load
-* gain wires, to vss
+* Load the gain lines with the gain switches of every stage, and the tie lines with the bank ties
+xg1_0 vref vref g1 vdd 0 transmission_gate
+xg1_1 vref vref g1 vdd 0 transmission_gate
+xg1_2 vref vref g1 vdd 0 transmission_gate
+xg1_3 vref vref g1 vdd 0 transmission_gate
+xg1_4 vref vref g1 vdd 0 transmission_gate
+xg1_5 vref vref g1 vdd 0 transmission_gate
+xg1_6 vref vref g1 vdd 0 transmission_gate
+xg1_7 vref vref g1 vdd 0 transmission_gate
+xg1_8 vref vref g1 vdd 0 transmission_gate
+xg1_9 vref vref g1 vdd 0 transmission_gate
+xg1_10 vref vref g1 vdd 0 transmission_gate
+xg1_11 vref vref g1 vdd 0 transmission_gate
+xg1_12 vref vref g1 vdd 0 transmission_gate
+xg1_13 vref vref g1 vdd 0 transmission_gate
+xg1_14 vref vref g1 vdd 0 transmission_gate
+xg1_15 vref vref g1 vdd 0 transmission_gate
+xg2_0 vref vref g2 vdd 0 transmission_gate
+xg2_1 vref vref g2 vdd 0 transmission_gate
+xg2_2 vref vref g2 vdd 0 transmission_gate
+xg2_3 vref vref g2 vdd 0 transmission_gate
+xg2_4 vref vref g2 vdd 0 transmission_gate
+xg2_5 vref vref g2 vdd 0 transmission_gate
+xg2_6 vref vref g2 vdd 0 transmission_gate
+xg2_7 vref vref g2 vdd 0 transmission_gate
+xtie1_0 vref vref tie1 vdd 0 transmission_gate
+xtie1_1 vref vref tie1 vdd 0 transmission_gate
+xtie1_2 vref vref tie1 vdd 0 transmission_gate
+xtie1_3 vref vref tie1 vdd 0 transmission_gate
+xtie2 vref vref tie2 vdd 0 transmission_gate
+* gain and tie wires, to vss
 cg1 g1 0 30f
-cg1_b g1_b 0 30f
+ctie1 tie1 0 30f
 cg2 g2 0 10f
-cg2_b g2_b 0 10f
+ctie2 tie2 0 10f
 
 * Load the summing-stage input switches
 xcsa0 csa0 csa0_b vref vdd 0 switch_load
@@ -184,13 +203,14 @@ save i(vvdd) i(vvddd) vdd vddd phi1 phi2 rst_n start expose all_in gain1 gain2 c
 + rs0 rs1 rs2 rs3 rst0_b rst1_b rst2_b rst3_b
 + dsel0 dsel0_b dsel1 dsel1_b dsel2 dsel2_b dsel3 dsel3_b sr1 sr1_b sr2 sr2_b
 + csa0 csa0_b csa1 csa1_b csa2 csa2_b csa3 csa3_b csb0 csb0_b csb1 csb1_b csb2 csb2_b csb3 csb3_b
-+ g1 g1_b g2 g2_b valid index0 index1 index2 index3
++ g1 tie1 g2 tie2 valid index0 index1 index2 index3
 + xctl.rs0_buf xctl.rs1_buf xctl.rs2_buf xctl.rs3_buf
 + xctl.rs0_ls_b xctl.rs1_ls_b xctl.rs2_ls_b xctl.rs3_ls_b
 + xctl.rst0_buf xctl.rst1_buf xctl.rst2_buf xctl.rst3_buf
 + xctl.rst0_ls xctl.rst1_ls xctl.rst2_ls xctl.rst3_ls
 + xctl.dsel0_buf xctl.dsel1_buf xctl.dsel2_buf xctl.dsel3_buf
 + xctl.sr1_buf xctl.sr2_buf xctl.g1_buf xctl.g2_buf
++ xctl.g1_ls xctl.g1_ls_b xctl.g2_ls xctl.g2_ls_b
 + xctl.csa0_buf xctl.csa1_buf xctl.csa2_buf xctl.csa3_buf
 + xctl.csb0_buf xctl.csb1_buf xctl.csb2_buf xctl.csb3_buf
 + xctl.csa0_ls xctl.csa1_ls xctl.csa2_ls xctl.csa3_ls

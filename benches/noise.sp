@@ -146,19 +146,21 @@ rcharge charge vss 1e11 noisy=0
 vsr1 sr1_s vss {sr1_on*vdd}
 rsr1 sr1_s sr1 1k
 rg1 g1 vss 1k
-xcolumn0 pix0_0 pix1_0 pix2_0 pix3_0 amp0 vref ib0 sr1 g1 vdd vss column_amp
+rtie1 tie1 vdd 1k
+xcolumn0 pix0_0 pix1_0 pix2_0 pix3_0 amp0 vref ib0 sr1 g1 tie1 vdd vss column_amp
 cw_amp0 amp0 vss 30f
-xcolumn1 pix0_1 pix1_1 pix2_1 pix3_1 amp1 vref ib1 sr1 g1 vdd vss column_amp
+xcolumn1 pix0_1 pix1_1 pix2_1 pix3_1 amp1 vref ib1 sr1 g1 tie1 vdd vss column_amp
 cw_amp1 amp1 vss 30f
-xcolumn2 pix0_2 pix1_2 pix2_2 pix3_2 amp2 vref ib2 sr1 g1 vdd vss column_amp
+xcolumn2 pix0_2 pix1_2 pix2_2 pix3_2 amp2 vref ib2 sr1 g1 tie1 vdd vss column_amp
 cw_amp2 amp2 vss 30f
-xcolumn3 pix0_3 pix1_3 pix2_3 pix3_3 amp3 vref ib3 sr1 g1 vdd vss column_amp
+xcolumn3 pix0_3 pix1_3 pix2_3 pix3_3 amp3 vref ib3 sr1 g1 tie1 vdd vss column_amp
 cw_amp3 amp3 vss 30f
 
 * Summing stage at the highest gain, 1 pF of the next stage
 vsr2 sr2_s vss {sr2_on*vdd}
 rsr2 sr2_s sr2 1k
 rg2 g2 vss 1k
+rtie2 tie2 vdd 1k
 vcsa csa_s vss {csa_on*vdd}
 vcsb csb_s vss {csb_on*vdd}
 rcsa0 csa_s csa0 1k
@@ -169,7 +171,7 @@ rcsa2 csa_s csa2 1k
 rcsb2 csb_s csb2 1k
 rcsa3 csa_s csa3 1k
 rcsb3 csb_s csb3 1k
-xsumming amp0 amp1 amp2 amp3 wout vref ib4 sr2 csa0 csa1 csa2 csa3 csb0 csb1 csb2 csb3 g2 vdd vss
+xsumming amp0 amp1 amp2 amp3 wout vref ib4 sr2 csa0 csa1 csa2 csa3 csb0 csb1 csb2 csb3 g2 tie2 vdd vss
 + summing_amp
 cload wout vss 1p
 

@@ -74,7 +74,8 @@ xpix3 pd3 rd rst3_b rs3 vaps vpix pix3 vdd vss pixel
 vsr1 sr1_s vss pwl(0 {vdd} 1.49u {vdd} {1.49u+tr} 0 3.05u 0 {3.05u+tr} {vdd} 3.49u {vdd}) r=1.49u
 rsr1 sr1_s sr1 1k
 rg1 g1 vss 1k
-xcolumn pix0 pix1 pix2 pix3 amp vref ib0 sr1 g1 vdd vss column_amp
+rtie1 tie1 vdd 1k
+xcolumn pix0 pix1 pix2 pix3 amp vref ib0 sr1 g1 tie1 vdd vss column_amp
 cw_amp amp vss 30f
 
 * Next stage as one summing input (CSA in C, CSB in A, B and D, each 10 ns after its clock edge)
@@ -90,10 +91,6 @@ xcin1 vref plate cap_cmim w=5.72u l=5.72u mm_ok=1
 xcin2 vref plate cap_cmim w=5.72u l=5.72u mm_ok=1
 xcin3 vref plate cap_cmim w=5.72u l=5.72u mm_ok=1
 cw_plate plate vss 20f
-
-* Start each G1 bank at VREF, as after a reset with G1 closed. Off switches alone leave it without
-* an operating point.
-.ic v(xcolumn.xnet.bank)=1.6
 
 .control
 set num_threads=1

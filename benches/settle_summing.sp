@@ -112,13 +112,14 @@ xpix3_3 pd3_3 rd3 rst3_b rs3 vaps vpix pix3_3 vdd vss pixel
 vsr1 sr1_s vss pwl(0 {vdd} 1.49u {vdd} {1.49u+tr} 0)
 rsr1 sr1_s sr1 1k
 rg1 g1 vss 1k
-xcolumn0 pix0_0 pix1_0 pix2_0 pix3_0 amp0 vref ib0 sr1 g1 vdd vss column_amp
+rtie1 tie1 vdd 1k
+xcolumn0 pix0_0 pix1_0 pix2_0 pix3_0 amp0 vref ib0 sr1 g1 tie1 vdd vss column_amp
 cw_amp0 amp0 vss 30f
-xcolumn1 pix0_1 pix1_1 pix2_1 pix3_1 amp1 vref ib1 sr1 g1 vdd vss column_amp
+xcolumn1 pix0_1 pix1_1 pix2_1 pix3_1 amp1 vref ib1 sr1 g1 tie1 vdd vss column_amp
 cw_amp1 amp1 vss 30f
-xcolumn2 pix0_2 pix1_2 pix2_2 pix3_2 amp2 vref ib2 sr1 g1 vdd vss column_amp
+xcolumn2 pix0_2 pix1_2 pix2_2 pix3_2 amp2 vref ib2 sr1 g1 tie1 vdd vss column_amp
 cw_amp2 amp2 vss 30f
-xcolumn3 pix0_3 pix1_3 pix2_3 pix3_3 amp3 vref ib3 sr1 g1 vdd vss column_amp
+xcolumn3 pix0_3 pix1_3 pix2_3 pix3_3 amp3 vref ib3 sr1 g1 tie1 vdd vss column_amp
 cw_amp3 amp3 vss 30f
 
 * Summing stage with 1 pF of the next stage (SR2 in A and C, CSA in C, CSB in A, B and D)
@@ -127,6 +128,8 @@ vsr2 sr2_s vss pwl(0 {vdd} 1.49u {vdd} {1.49u+tr} 0 2.05u 0 {2.05u+tr} {vdd} 2.4
 rsr2 sr2_s sr2 1k
 vg2 g2_s vss {c2_units > 16 ? vdd : 0}
 rg2 g2_s g2 1k
+vtie2 tie2_s vss {c2_units > 16 ? 0 : vdd}
+rtie2 tie2_s tie2 1k
 vcsa csa_s vss pwl(0 0 2.06u 0 {2.06u+tr} {vdd} 2.5u {vdd} {2.5u+tr} 0)
 vcsb csb_s vss pwl(0 {vdd} 1.5u {vdd} {1.5u+tr} 0 1.56u 0 {1.56u+tr} {vdd} 2.0u {vdd} {2.0u+tr} 0
 + 2.56u 0 {2.56u+tr} {vdd})
@@ -138,14 +141,9 @@ rcsa2 csa_s csa2 1k
 rcsb2 csb_s csb2 1k
 rcsa3 csa_s csa3 1k
 rcsb3 csb_s csb3 1k
-xsumming amp0 amp1 amp2 amp3 wout vref ib4 sr2 csa0 csa1 csa2 csa3 csb0 csb1 csb2 csb3 g2 vdd vss
+xsumming amp0 amp1 amp2 amp3 wout vref ib4 sr2 csa0 csa1 csa2 csa3 csb0 csb1 csb2 csb3 g2 tie2 vdd vss
 + summing_amp
 cload wout vss 1p
-
-* Start each G1 and G2 bank at VREF, as after a reset with the switch closed. Off switches alone
-* leave it without an operating point.
-.ic v(xcolumn0.xnet.bank)=1.6 v(xcolumn1.xnet.bank)=1.6 v(xcolumn2.xnet.bank)=1.6
-+ v(xcolumn3.xnet.bank)=1.6 v(xsumming.xnet.bank)=1.6
 
 .control
 set num_threads=1

@@ -32,8 +32,14 @@ EDGE_WINDOW = 100e-9
 PAIR_WINDOW = 250e-9
 
 
+# A gain switch's complement port is the tie of its idle bank
+TIES = {"g1": "tie1", "g2": "tie2"}
+
+
 def port_nodes(name):
     """True and complement port of an output, None where the control block has none."""
+    if name in TIES:
+        return name, TIES[name]
     if name.startswith("rst"):
         return None, f"{name}_b"
     if name.startswith("rs") or name in LOW_VOLTAGE:
@@ -50,6 +56,8 @@ def shifter_nodes(name):
         return source, f"xctl.{name}_ls", f"{name}_b"
     if name.startswith("rs"):
         return source, name, f"xctl.{name}_ls_b"
+    if name in TIES:
+        return source, f"xctl.{name}_ls", f"xctl.{name}_ls_b"
     return source, name, f"{name}_b"
 
 
@@ -352,6 +360,28 @@ def sr2_lead(run, start_time):
     return min(leads)
 
 
+def bank_tie_gaps(run):
+    """Break-before-make of every gain switch against its bank tie, over every edge of the run.
+
+    A gain switch closing is timed from its tie opening, and a tie closing from its gain switch
+    opening, each at half swing. An overlap gives a negative gap.
+    """
+    gaps = []
+    for gain, tie in TIES.items():
+        for opening, closing in ((tie, gain), (gain, tie)):
+            opened = run.edges(opening, -1)
+            closed = run.edges(closing, 1)
+            if len(opened) != len(closed):
+                raise ValueError(f"{opening} falls {len(opened)} times but {closing} rises {len(closed)} times")
+            for start, finish in zip(opened, closed):
+                if abs(finish - start) > EDGE_WINDOW:
+                    raise ValueError(f"{closing} does not follow {opening} at {start * 1e9:.1f} ns")
+                gaps.append(finish - start)
+    if not gaps:
+        raise ValueError("no gain switch or bank tie edge to time")
+    return gaps
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waves", help="wrdata file of the drivers testbench")
@@ -375,6 +405,10 @@ def main(argv=None):
     print(f"cs_delay_ns = {min(cell) * 1e9:.3f}")
     print(f"cs_delay_max_ns = {max(cell) * 1e9:.3f}")
     print(f"level_shifter_delay_ns = {max(shifter) * 1e9:.3f}")
+
+    gaps = bank_tie_gaps(run)
+    print(f"timed {len(gaps)} gain and bank tie edges", file=sys.stderr)
+    print(f"bank_tie_gap_ns = {min(gaps) * 1e9:.3f}")
     return 0
 
 

@@ -1,7 +1,7 @@
 * Column stage
 
 * Cpix, C1 bank, SR1 and G1 around the column line
-.subckt column_network pix0 pix1 pix2 pix3 coln out sr1 g1 vdd vss
+.subckt column_network pix0 pix1 pix2 pix3 coln out sr1 g1 tie vdd vss
 
 * Cpix units: bottom plate on the pixel line, top plate on the column line
 xcpix0 coln pix0 cap_cmim w=5.72u l=5.72u mm_ok=1
@@ -35,6 +35,9 @@ xg1b coln bank g1 vdd vss transmission_gate
 xg1c coln bank g1 vdd vss transmission_gate
 xg1d coln bank g1 vdd vss transmission_gate
 
+* Tie the idle bank to the output, so that its units hold no charge and the bank node has a DC path
+xtie bank out tie vdd vss transmission_gate
+
 * SR1 across C1
 xsr1 coln out sr1 vdd vss transmission_gate
 
@@ -58,7 +61,7 @@ cw_out out vss 20f
 .ends column_network
 
 * Column stage: OTA with its feedback network
-.subckt column_amp pix0 pix1 pix2 pix3 out vref ib sr1 g1 vdd vss
+.subckt column_amp pix0 pix1 pix2 pix3 out vref ib sr1 g1 tie vdd vss
 xota vref coln out ib vdd vss ota
-xnet pix0 pix1 pix2 pix3 coln out sr1 g1 vdd vss column_network
+xnet pix0 pix1 pix2 pix3 coln out sr1 g1 tie vdd vss column_network
 .ends column_amp

@@ -4,7 +4,7 @@
 + rs0 rs1 rs2 rs3 rst0_b rst1_b rst2_b rst3_b
 + dsel0 dsel0_b dsel1 dsel1_b dsel2 dsel2_b dsel3 dsel3_b sr1 sr1_b sr2 sr2_b
 + csa0 csa0_b csa1 csa1_b csa2 csa2_b csa3 csa3_b csb0 csb0_b csb1 csb1_b csb2 csb2_b csb3 csb3_b
-+ g1 g1_b g2 g2_b valid index0 index1 index2 index3 vdd vddd vss
++ g1 tie1 g2 tie2 valid index0 index1 index2 index3 vdd vddd vss
 
 * Load each input pin with a cell input and its wire, to vss
 c_phi1 phi1 vss 5f
@@ -82,15 +82,19 @@ x_ls_rst1 rst1_buf rst1_ls rst1_b vdd vddd vss level_shifter
 x_ls_rst2 rst2_buf rst2_ls rst2_b vdd vddd vss level_shifter
 x_ls_rst3 rst3_buf rst3_ls rst3_b vdd vddd vss level_shifter
 
-* Shift the drain selects, reset switches and gain switches
+* Shift the drain selects and reset switches
 x_ls_dsel0 dsel0_buf dsel0 dsel0_b vdd vddd vss level_shifter
 x_ls_dsel1 dsel1_buf dsel1 dsel1_b vdd vddd vss level_shifter
 x_ls_dsel2 dsel2_buf dsel2 dsel2_b vdd vddd vss level_shifter
 x_ls_dsel3 dsel3_buf dsel3 dsel3_b vdd vddd vss level_shifter
 x_ls_sr1 sr1_buf sr1 sr1_b vdd vddd vss level_shifter
 x_ls_sr2 sr2_buf sr2 sr2_b vdd vddd vss level_shifter
-x_ls_g1 g1_buf g1 g1_b vdd vddd vss level_shifter
-x_ls_g2 g2_buf g2 g2_b vdd vddd vss level_shifter
+
+* Shift the gain selects, and drive each gain switch and its bank tie break-before-make
+x_ls_g1 g1_buf g1_ls g1_ls_b vdd vddd vss level_shifter
+x_gain1 g1_ls g1 tie1 vdd vss gain_driver
+x_ls_g2 g2_buf g2_ls g2_ls_b vdd vddd vss level_shifter
+x_gain2 g2_ls g2 tie2 vdd vss gain_driver
 
 * Shift and delay the summing-stage input switches so that SR2 always opens first
 x_ls_csa0 csa0_buf csa0_ls csa0_ls_b vdd vddd vss level_shifter

@@ -2,7 +2,7 @@
 
 * Input capacitors, C2 bank, SR2 and G2 around the summing node
 .subckt summing_network amp0 amp1 amp2 amp3 sumn out vref sr2 csa0 csa1 csa2 csa3
-+ csb0 csb1 csb2 csb3 g2 vdd vss
++ csb0 csb1 csb2 csb3 g2 tie vdd vss
 
 * Column 0 input: 4 units, bottom plate to Vamp(0) by CSA or to VREF by CSB
 xcin0_0 sumn plate0 cap_cmim w=5.72u l=5.72u mm_ok=1
@@ -114,6 +114,9 @@ xg2f sumn bank g2 vdd vss transmission_gate
 xg2g sumn bank g2 vdd vss transmission_gate
 xg2h sumn bank g2 vdd vss transmission_gate
 
+* Tie the idle bank to the output, so that its units hold no charge and the bank node has a DC path
+xtie bank out tie vdd vss transmission_gate
+
 * SR2 across C2
 xsr2 sumn out sr2 vdd vss transmission_gate
 
@@ -138,8 +141,8 @@ cw_out out vss 80f
 
 * Summing stage: OTA with its feedback network
 .subckt summing_amp amp0 amp1 amp2 amp3 out vref ib sr2 csa0 csa1 csa2 csa3
-+ csb0 csb1 csb2 csb3 g2 vdd vss
++ csb0 csb1 csb2 csb3 g2 tie vdd vss
 xota vref sumn out ib vdd vss ota
-xnet amp0 amp1 amp2 amp3 sumn out vref sr2 csa0 csa1 csa2 csa3 csb0 csb1 csb2 csb3 g2 vdd vss
+xnet amp0 amp1 amp2 amp3 sumn out vref sr2 csa0 csa1 csa2 csa3 csb0 csb1 csb2 csb3 g2 tie vdd vss
 + summing_network
 .ends summing_amp

@@ -10,7 +10,7 @@ xcontrol phi1 phi2 rst_n start expose test coef0 coef1 coef2 coef3 all gain1 gai
 + rs0 rs1 rs2 rs3 rst0_b rst1_b rst2_b rst3_b
 + dsel0 dsel0_b dsel1 dsel1_b dsel2 dsel2_b dsel3 dsel3_b sr1 sr1_b sr2 sr2_b
 + csa0 csa0_b csa1 csa1_b csa2 csa2_b csa3 csa3_b csb0 csb0_b csb1 csb1_b csb2 csb2_b csb3 csb3_b
-+ g1 g1_b g2 g2_b valid index0 index1 index2 index3 vdd vddd vss control
++ g1 tie1 g2 tie2 valid index0 index1 index2 index3 vdd vddd vss control
 
 * Bias
 xbias ibias ib0 ib1 ib2 ib3 ib4 vpix vdd vss bias_network
@@ -40,13 +40,13 @@ xdrain2 rd2 vrst vtest dsel2 vdd vss drain_select
 xdrain3 rd3 vrst vtest dsel3 vdd vss drain_select
 
 * Column stages
-xcolumn0 pix0_0 pix1_0 pix2_0 pix3_0 amp0 vref ib0 sr1 g1 vdd vss column_amp
-xcolumn1 pix0_1 pix1_1 pix2_1 pix3_1 amp1 vref ib1 sr1 g1 vdd vss column_amp
-xcolumn2 pix0_2 pix1_2 pix2_2 pix3_2 amp2 vref ib2 sr1 g1 vdd vss column_amp
-xcolumn3 pix0_3 pix1_3 pix2_3 pix3_3 amp3 vref ib3 sr1 g1 vdd vss column_amp
+xcolumn0 pix0_0 pix1_0 pix2_0 pix3_0 amp0 vref ib0 sr1 g1 tie1 vdd vss column_amp
+xcolumn1 pix0_1 pix1_1 pix2_1 pix3_1 amp1 vref ib1 sr1 g1 tie1 vdd vss column_amp
+xcolumn2 pix0_2 pix1_2 pix2_2 pix3_2 amp2 vref ib2 sr1 g1 tie1 vdd vss column_amp
+xcolumn3 pix0_3 pix1_3 pix2_3 pix3_3 amp3 vref ib3 sr1 g1 tie1 vdd vss column_amp
 
 * Summing stage
-xsumming amp0 amp1 amp2 amp3 wout vref ib4 sr2 csa0 csa1 csa2 csa3 csb0 csb1 csb2 csb3 g2 vdd vss
+xsumming amp0 amp1 amp2 amp3 wout vref ib4 sr2 csa0 csa1 csa2 csa3 csb0 csb1 csb2 csb3 g2 tie2 vdd vss
 + summing_amp
 
 * Decoupling of VREF and VAPS, 40 units each: with 50 ohm outside, an edge settles to 0.1 mV in a few ns

@@ -15,6 +15,10 @@ END = 8.7e-6
 RAMP = 1e-9
 FIRST_A = 600e-9
 LOGIC_DELAY = 0.5e-9
+# The sequencer is reset again after the last checked phase, which opens G1
+RESET_AGAIN = 8.6e-6
+# Gain driver: the opening line follows the level shifter after this delay
+DRIVER_DELAY = 1.5e-9
 
 # Cycles of the bench: idle, coefficients 0 and 1, then the frame reset of a new exposure
 CYCLES = [("idle", 0), ("convert", 0), ("convert", 1), ("reset", 0), ("idle", 0)]
@@ -81,14 +85,31 @@ def logic_timelines():
             timelines[name].set(start, value)
             if name in check.GATED:
                 timelines[name].set(end, 0)
+    timelines["g1"].set(RESET_AGAIN, 0)
     return timelines
 
 
-def build_waves(shifter=None, cell=None, faults=None):
-    """Node waveforms of an ideal run. SHIFTER and CELL map a name to (true, complement) delays."""
+def driver_outputs(line, make, gap):
+    """Gain and tie lines of a gain driver: MAKE from tie open to gain closed, GAP from gain open to tie closed."""
+    gain = Signal(VDD, line.initial)
+    tie = Signal(VDD, 1 - line.initial)
+    for when, value in line.events:
+        if value:
+            tie.set(when + DRIVER_DELAY, 0)
+            gain.set(when + DRIVER_DELAY + make, 1)
+        else:
+            gain.set(when + DRIVER_DELAY, 0)
+            tie.set(when + DRIVER_DELAY + gap, 1)
+    return gain, tie
+
+
+def build_waves(shifter=None, cell=None, faults=None, ties=None):
+    """Node waveforms of an ideal run. SHIFTER and CELL map a name to (true, complement) delays,
+    TIES a gain line to its (make, break) gaps."""
     shifter = shifter or {}
     cell = cell or {}
     faults = faults or {}
+    ties = ties or {}
     nodes = {}
     constant = {"vdd": VDD, "vddd": VDDD, "all_in": VDDD, "gain1": 0.0, "gain2": VDDD,
                 "coef0": VDDD, "coef1": 0.0, "coef2": VDDD, "coef3": 0.0}
@@ -102,7 +123,7 @@ def build_waves(shifter=None, cell=None, faults=None):
         phi1.set(600e-9 + 1e-6 * number, 1)
         phi1.set(1040e-9 + 1e-6 * number, 0)
     controls = {"phi1": phi1, "phi2": phi2}
-    for name, rise, fall in [("rst_n", 300e-9, None), ("start", 350e-9, 1350e-9), ("expose", 5350e-9, 6350e-9)]:
+    for name, rise, fall in [("rst_n", 300e-9, RESET_AGAIN), ("start", 350e-9, 1350e-9), ("expose", 5350e-9, 6350e-9)]:
         controls[name] = Signal(VDDD)
         controls[name].set(rise, 1)
         if fall:
@@ -124,6 +145,11 @@ def build_waves(shifter=None, cell=None, faults=None):
         shifted_true = buffered.shifted(true_delay, swing=VDD)
         nodes[true] = shifted_true.points()
         nodes[complement] = buffered.shifted(complement_delay, invert=True, swing=VDD).points()
+        if name in check.TIES:
+            make, gap = ties.get(name, (1.2e-9, 1.2e-9))
+            gain, tie = driver_outputs(shifted_true, make, gap)
+            nodes[name] = gain.points()
+            nodes[check.TIES[name]] = tie.points()
         if name in check.DELAYED:
             out_delay, out_b_delay = cell.get(name, (8e-9, 8.5e-9))
             nodes[name] = shifted_true.shifted(out_delay).points()
@@ -254,6 +280,49 @@ def test_row_select_sign_error_is_counted(tmp_path, capsys):
     a_phase = FIRST_A + 8 * 500e-9
     figures = run_check(tmp_path, capsys, faults={"rs2": [(a_phase + 1e-9, 1)]})
     assert figures["sequence_errors"] == 2
+
+
+def test_bank_tie_gap_known_answer(tmp_path, capsys):
+    print("checking the bank tie gap of an ideal run")
+    figures = run_check(tmp_path, capsys, ties={"g1": (1.2e-9, 1.2e-9)})
+    assert figures["bank_tie_gap_ns"] == pytest.approx(1.2, abs=0.02)
+
+
+@pytest.mark.parametrize("make, gap", [(0.8e-9, 2.5e-9), (2.5e-9, 0.8e-9)])
+def test_least_bank_tie_gap_is_reported(tmp_path, capsys, make, gap):
+    print("checking the least of two unequal bank tie gaps")
+    figures = run_check(tmp_path, capsys, ties={"g1": (make, gap)})
+    assert figures["bank_tie_gap_ns"] == pytest.approx(0.8, abs=0.02)
+
+
+def test_gain_switch_closing_before_its_tie_opens_is_negative(tmp_path, capsys):
+    print("checking a gain switch that closes before its tie opens")
+    figures = run_check(tmp_path, capsys, ties={"g1": (-0.7e-9, 2e-9)})
+    assert figures["bank_tie_gap_ns"] == pytest.approx(-0.7, abs=0.02)
+
+
+def test_bank_tie_gap_without_edges_fails(tmp_path):
+    print("checking a run in which no gain switch moves")
+    run = check.Run(check.read_waves(write_waves(tmp_path / "waves.txt", build_waves())))
+    for name in ["g1", "tie1"]:
+        run.waves[name] = np.full_like(run.time, run.vdd if name == "tie1" else 0.0)
+    with pytest.raises(ValueError):
+        check.bank_tie_gaps(run)
+
+
+def test_bank_tie_without_its_gain_edge_fails(tmp_path):
+    print("checking a tie that opens while its gain switch stays open")
+    run = check.Run(check.read_waves(write_waves(tmp_path / "waves.txt", build_waves())))
+    run.waves["g1"] = np.zeros_like(run.time)
+    with pytest.raises(ValueError):
+        check.bank_tie_gaps(run)
+
+
+def test_missing_tie_node_fails(tmp_path):
+    print("checking a file without tie2")
+    path = write_waves(tmp_path / "waves.txt", build_waves(), drop=("tie2",))
+    with pytest.raises(KeyError):
+        check.bank_tie_gaps(check.Run(check.read_waves(path)))
 
 
 def test_missing_node_fails(tmp_path, capsys):

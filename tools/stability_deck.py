@@ -14,7 +14,7 @@ a("* Give every node 1 Tohm to ground so that nodes behind open switches have a 
 a(".option rshunt=1e12")
 a("")
 a("* Set the switch and select levels, changed case by case with alter")
-for n in ["sr1", "g1", "sr2", "g2", "rows"] + [f"csa{j}" for j in range(4)] + [f"csb{j}" for j in range(4)]:
+for n in ["sr1", "g1", "tie1", "sr2", "g2", "tie2", "rows"] + [f"csa{j}" for j in range(4)] + [f"csb{j}" for j in range(4)]:
     a(f"v{n} {n} vss 0")
 a("")
 a("* Feed supplies, references and the reference current")
@@ -51,7 +51,7 @@ for j in range(4):
     a(f"xota{j} vref coln{j} oa{j} ib{j} vdd vss ota")
     a(f"vprobe{j} amp{j} oa{j} dc 0 ac 0")
     a(f"iprobe{j} vss oa{j} dc 0 ac 0")
-    a(f"xnet{j} pix0_{j} pix1_{j} pix2_{j} pix3_{j} coln{j} amp{j} sr1 g1 vdd vss column_network")
+    a(f"xnet{j} pix0_{j} pix1_{j} pix2_{j} pix3_{j} coln{j} amp{j} sr1 g1 tie1 vdd vss column_network")
     a(f"rdc{j} coln{j} amp{j} 100meg")
     a(f"cw_amp{j} amp{j} vss 30f")
 a("")
@@ -59,7 +59,7 @@ a("* Summing stage with 1 pF of the next stage on its output")
 a("xota4 vref sumn oa4 ib4 vdd vss ota")
 a("vprobe4 wout oa4 dc 0 ac 0")
 a("iprobe4 vss oa4 dc 0 ac 0")
-a("xsnet amp0 amp1 amp2 amp3 sumn wout vref sr2 csa0 csa1 csa2 csa3 csb0 csb1 csb2 csb3 g2 vdd vss summing_network")
+a("xsnet amp0 amp1 amp2 amp3 sumn wout vref sr2 csa0 csa1 csa2 csa3 csb0 csb1 csb2 csb3 g2 tie2 vdd vss summing_network")
 a("rdc4 sumn wout 100meg")
 a("cload wout vss 1p")
 a("")
@@ -107,7 +107,7 @@ for (sr1, g1, rows, sr2, g2, cs) in cases:
     sname = f"{'reset' if sr2 else 'hold'}_c2x{64 if g2 else 16}_" + (f"csa_rows{'high' if rows else 'low'}" if cs == "a" else "csb")
     a("")
     a(f"* Case column {cname}, summing {sname}")
-    for nm, v in (("sr1", sr1), ("g1", g1), ("rows", rows), ("sr2", sr2), ("g2", g2)):
+    for nm, v in (("sr1", sr1), ("g1", g1), ("tie1", 1 - g1), ("rows", rows), ("sr2", sr2), ("g2", g2), ("tie2", 1 - g2)):
         a(f"alter v{nm} dc = {'$vdd_v' if v else 0}")
     for j in range(4):
         a(f"alter vcsa{j} dc = {'$vdd_v' if cs == 'a' else 0}")
