@@ -47,16 +47,35 @@ readout: netlists rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	signoff run $(CONFIG)
 
 pending:
 	@cat signoff/pending
 
-check: netlists rtl test signoff pending
+check: netlists rtl layout test signoff pending
 
 clean:
 	rm -rf build
+
+# Column stage layout, drawn by a Magic script and written as GDS with the kit's cifoutput
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout: build/layout/column_amp.gds
+
+# Magic exits 0 even when the script stops early, so the GDS is removed first and checked after
+build/layout/column_amp.gds: layout/column_amp.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/magic.log; echo "magic wrote no $@"; exit 1; }
+	@grep '^column_amp:' $(@D)/magic.log
+
+layout-png: build/layout/column_amp.gds
+	$(PYTHON_EXE) tools/layout_png.py $< doc/column_amp_layout.png
 
 # Sequencer for d_cosim (Icarus)
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
@@ -67,3 +86,41 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $(RTL)
+
+# Crossed corners, run once outside CI. Every run writes a log whatever its outcome,
+# so a failed simulation still reaches the table.
+CROSSINGS_CONFIG := crossings/fourhaar_crossings.toml
+CROSSINGS_DIR := build/crossings
+CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high tt_wcs tt_bcs
+COLUMN_BENCHES := column_linearity settle_column settle_summing stability
+OTHER_BENCHES := startup drivers
+CROSSING_LOGS := $(foreach bench,$(COLUMN_BENCHES),$(CROSSING_CORNERS:%=$(CROSSINGS_DIR)/$(bench).%.log)) \
+  $(CROSSINGS_DIR)/tile.vaps_low.log $(CROSSINGS_DIR)/tile.vaps_high.log \
+  $(foreach bench,$(OTHER_BENCHES),$(CROSSING_CORNERS:%=$(CROSSINGS_DIR)/$(bench).%.log))
+
+.PHONY: crossings crossing-runs
+
+crossings: netlists rtl
+	$(MAKE) -j3 crossing-runs
+	$(PYTHON) scripts/crossings_table.py $(CROSSING_LOGS) | tee $(CROSSINGS_DIR)/table.rst
+
+crossing-runs: $(CROSSING_LOGS)
+
+# Each log is named BENCH.CROSSING; the tile runs shift VAPS at tt instead
+CROSSING_ARGS = --corner $(subst .,,$(suffix $*))
+$(CROSSINGS_DIR)/tile.vaps_low.log: CROSSING_ARGS = --corner tt --at vaps_offset=-0.03
+$(CROSSINGS_DIR)/tile.vaps_high.log: CROSSING_ARGS = --corner tt --at vaps_offset=0.03
+
+# Record the tree and the column_amp wire loads just before each run, then the outcome and times
+$(CROSSINGS_DIR)/%.log:
+	@mkdir -p $(@D)
+	@echo "crossing $*: started"
+	@{ command="signoff sim $(CROSSINGS_CONFIG) $(basename $*) $(CROSSING_ARGS) -j 1 --out $(CROSSINGS_DIR)/$*"; \
+	  echo "command: $$command"; \
+	  echo "tree: $$(git rev-parse --short HEAD) with $$(git --no-optional-locks status --porcelain --untracked-files=no | wc -l) changed files"; \
+	  echo "column_amp wire loads: $$(grep -c cw_ spice/column_amp.spice)"; \
+	  TIMEFORMAT='times: %R s wall, %U s user'; \
+	  time $$command 2>&1; \
+	  echo "exit: $$?"; } > $@.part 2>&1
+	@mv $@.part $@
+	@echo "crossing $*: $$(grep -E '^(exit|times):' $@ | tr '\n' ' ')"

@@ -41,23 +41,6 @@ xtie bank out tie vdd vss transmission_gate
 * SR1 across C1
 xsr1 coln out sr1 vdd vss transmission_gate
 
-* Estimated wire loads
-* Each pixel line passes the column line once: 0.03 fF coupling, which adds to that Cpix
-cw_pix0 pix0 coln 0.03f
-cw_pix1 pix1 coln 0.03f
-cw_pix2 pix2 coln 0.03f
-cw_pix3 pix3 coln 0.03f
-* Bottom plates and pixel lines to substrate, 5 fF each
-cw_bot0 pix0 vss 5f
-cw_bot1 pix1 vss 5f
-cw_bot2 pix2 vss 5f
-cw_bot3 pix3 vss 5f
-* Column line (top plates and OTA input) to substrate
-cw_coln coln vss 4f
-* Switched bank top plates to substrate
-cw_bank bank vss 3f
-* Output line with bottom plates of the C1 bank to substrate
-cw_out out vss 20f
 .ends column_network
 
 * Column stage: OTA with its feedback network
