@@ -14,7 +14,9 @@ rphi2 phi2_source phi2 100
 
 * Start a full readout and drop it after two conversions with a new exposure.
 * The sequencer releases its reset at the first phi2 fall, near 1.04 us.
-vrst_n rst_n_source 0 pwl(0 0 40n 0 42n {vddd})
+* Reset it again in the clock gap after the last phase that is checked, so that G2 also opens and
+* its bank tie closes. Every gated switch is open in the gap, so the reset adds no SR or CS edge.
+vrst_n rst_n_source 0 pwl(0 0 40n 0 42n {vddd} 9070n {vddd} 9072n 0)
 vstart start_source 0 pwl(0 0 1150n 0 1152n {vddd} 2150n {vddd} 2152n 0)
 vexpose expose_source 0 pwl(0 0 5850n 0 5852n {vddd} 6850n {vddd} 6852n 0)
 rrst_n rst_n_source rst_n 100
@@ -22,6 +24,7 @@ rstart start_source start 100
 rexpose expose_source expose 100
 
 * Hold coef at 5, which all overrides, and set unequal gains.
+* G2 is the one that switches, because its lighter line leaves the shorter bank tie gap.
 * ALL arrives on node all_in, because save reads a node called all as every vector.
 vall all_source 0 {vddd}
 vtest test_source 0 0
@@ -29,8 +32,8 @@ vcoef0 coef0_source 0 {vddd}
 vcoef1 coef1_source 0 0
 vcoef2 coef2_source 0 {vddd}
 vcoef3 coef3_source 0 0
-vgain1 gain1_source 0 0
-vgain2 gain2_source 0 {vddd}
+vgain1 gain1_source 0 {vddd}
+vgain2 gain2_source 0 0
 rall all_source all_in 100
 rtest test_source test 100
 rcoef0 coef0_source coef0 100

@@ -8,8 +8,9 @@
 .param drain=2.3
 .param tr=3n
 
-* Relax the truncation-error factor. With G2 high at ff_hot the internal nodes of the switch drivers
-* chatter at the picovolt level and otherwise hold the time step near 2 ps.
+* Relax the truncation-error factor. Internal nodes of the switch drivers chatter at the picovolt
+* level, and with the default factor the ff_hot run with G2 high takes a third longer for a figure
+* within 1 uV.
 .option trtol=20
 
 * Supplies, references through their source resistance, and the bias current
@@ -241,12 +242,13 @@ alterparam drain=$&drain_new
 alterparam vaps_set=$vaps_new
 
 * Settle the full-scale LL step, with VAPS 20 mV above the dark level
-* The hold edge is the phi2 rise of D, 10 ns before CSB closes.
+* The hold edge is the phi2 rise of D, 10 ns before CSB closes. The final value is read 1.5 us after
+* it, where the stage has long settled and WOUT only droops by a few uV per us.
 reset
-tran 5n 5.6u
+tran 5n 4.1u
 meas tran t_csb when v(csb0)=$vhalf rise=2
 let t_early = t_csb - 10n + 400n
-let t_final = t_csb - 10n + 3u
+let t_final = t_csb - 10n + 1.5u
 meas tran wout_early find v(wout) at=$&t_early
 meas tran wout_final find v(wout) at=$&t_final
 let error = abs(wout_early - wout_final)*1e3

@@ -15,8 +15,8 @@ END = 8.7e-6
 RAMP = 1e-9
 FIRST_A = 600e-9
 LOGIC_DELAY = 0.5e-9
-# The sequencer is reset again after the last checked phase, which opens G1
-RESET_AGAIN = 8.6e-6
+# The sequencer is reset again in the gap after the last checked phase, which opens G1
+RESET_AGAIN = 8.57e-6
 # Gain driver: the opening line follows the level shifter after this delay
 DRIVER_DELAY = 1.5e-9
 
@@ -93,7 +93,11 @@ def driver_outputs(line, make, gap):
     """Gain and tie lines of a gain driver: MAKE from tie open to gain closed, GAP from gain open to tie closed."""
     gain = Signal(VDD, line.initial)
     tie = Signal(VDD, 1 - line.initial)
-    for when, value in line.events:
+    level = line.initial
+    for when, value in dict(sorted(line.events, key=lambda event: event[0])).items():
+        if value == level:
+            continue
+        level = value
         if value:
             tie.set(when + DRIVER_DELAY, 0)
             gain.set(when + DRIVER_DELAY + make, 1)

@@ -13,6 +13,10 @@ a("")
 a("* Give every node 1 Tohm to ground so that nodes behind open switches have a DC level")
 a(".option rshunt=1e12")
 a("")
+a("* Go straight to gmin stepping at every operating point. Plain Newton iteration does not converge")
+a("* on this circuit and cost 100 iterations before each one.")
+a(".option noopiter")
+a("")
 a("* Set the switch and select levels, changed case by case with alter")
 for n in ["sr1", "g1", "tie1", "sr2", "g2", "tie2", "rows"] + [f"csa{j}" for j in range(4)] + [f"csb{j}" for j in range(4)]:
     a(f"v{n} {n} vss 0")
@@ -105,14 +109,19 @@ a("destroy all")
 for (sr1, g1, rows, sr2, g2, cs) in cases:
     cname = f"{'reset' if sr1 else 'hold'}_c1x{16 if g1 else 4}_rows{'high' if rows else 'low'}" + (f"_csa_sum{'reset' if sr2 else 'hold'}{64 if g2 else 16}" if cs == "a" else "")
     sname = f"{'reset' if sr2 else 'hold'}_c2x{64 if g2 else 16}_" + (f"csa_rows{'high' if rows else 'low'}" if cs == "a" else "csb")
+    stages = [("column", 0, cname), ("summing", 4, sname)]
+    # Measure each CSB setting of the summing stage once, beside the column stages in reset. Through
+    # CSB it sees no column output, and the repeats read the same margins.
+    if cs == "b" and not sr1:
+        stages = stages[:1]
     a("")
-    a(f"* Case column {cname}, summing {sname}")
+    a("* Case " + ", ".join(f"{stage} {nm}" for stage, _, nm in stages))
     for nm, v in (("sr1", sr1), ("g1", g1), ("tie1", 1 - g1), ("rows", rows), ("sr2", sr2), ("g2", g2), ("tie2", 1 - g2)):
         a(f"alter v{nm} dc = {'$vdd_v' if v else 0}")
     for j in range(4):
         a(f"alter vcsa{j} dc = {'$vdd_v' if cs == 'a' else 0}")
         a(f"alter vcsb{j} dc = {'$vdd_v' if cs == 'b' else 0}")
-    for stage, k, nm in (("column", 0, cname), ("summing", 4, sname)):
+    for stage, k, nm in stages:
         a(f"* Inject a voltage, then a current, at the {stage} probe and combine both into the loop gain")
         a(f"alter @vprobe{k}[acmag] = 1")
         a("ac dec 20 1 1g")
