@@ -11,7 +11,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := pixel ota transmission_gate level_shifter delay_cell bias_network drain_select gain_driver
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES := tile column_linearity settle_column settle_summing pixel_gain noise stability startup drivers
+BENCHES := tile column_linearity settle_column settle_summing pixel_gain noise stability startup drivers offset
 
 .PHONY: all netlists rtl readout check test signoff pending clean $(BENCHES:%=bench-%)
 
@@ -47,8 +47,11 @@ readout: netlists rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Run every configuration in signoff/, and fail after all have run if any failed
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlists rtl layout
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@cat signoff/pending
@@ -102,11 +105,12 @@ CROSSING_LOGS := $(foreach bench,$(COLUMN_BENCHES),$(CROSSING_CORNERS:%=$(CROSSI
 
 crossings: netlists rtl
 	$(MAKE) -j3 crossing-runs
-	$(PYTHON) scripts/crossings_table.py $(CROSSING_LOGS) | tee $(CROSSINGS_DIR)/table.rst
+	$(PYTHON) scripts/crossings_table.py $(CROSSING_LOGS) > $(CROSSINGS_DIR)/table.rst
+	@cat $(CROSSINGS_DIR)/table.rst
 
 crossing-runs: $(CROSSING_LOGS)
 
-# Each log is named BENCH.CROSSING; the tile runs shift VAPS at tt instead
+# Name each log BENCH.CROSSING. The tile runs shift VAPS at tt in place of a crossing.
 CROSSING_ARGS = --corner $(subst .,,$(suffix $*))
 $(CROSSINGS_DIR)/tile.vaps_low.log: CROSSING_ARGS = --corner tt --at vaps_offset=-0.03
 $(CROSSINGS_DIR)/tile.vaps_high.log: CROSSING_ARGS = --corner tt --at vaps_offset=0.03

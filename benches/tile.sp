@@ -6,6 +6,11 @@
 .include $ROOT/spice/control.spice
 
 .param vaps_start=1.40
+
+* Shift VAPS from its calibrated level. The control block reads the offset through .csparam.
+.param vaps_offset=0
+.csparam vaps_offset={vaps_offset}
+
 .param period=1u
 .param t_expose=1.2u t_expose_end=10.7u t_dark_start=5.1u t_all=9.2u t_start=10.8u
 .param t_light=7.6u t_light_end=10.6u
@@ -157,9 +162,9 @@ let dark[14] = dark14
 meas tran dark15 find v(xtile.pix3_3) at=$&t_dark
 let dark[15] = dark15
 
-* Set VAPS 20 mV above the highest dark level and read the image
+* Set VAPS 20 mV above the highest dark level, plus the offset, and read the image
 let dark_max = vecmax(dark)
-let vaps_new = dark_max + 0.02
+let vaps_new = dark_max + 0.02 + vaps_offset
 echo "dark_max_v = $&dark_max"
 echo "vaps_v = $&vaps_new"
 alter vvaps dc = $&vaps_new

@@ -15,17 +15,14 @@ proc rect {layer x1 y1 x2 y2} {
 
 proc via {levels x y} {
     # Pad the middle metals of a stack to their minimum area
-    foreach {lower upper layer} {1 2 m2 2 3 m2 2 3 m3} {
+    foreach {lower upper layer} {1 2 m2 2 3 m2 2 3 m3 3 4 m4 4 5 m5} {
         if {$lower in $levels && $upper in $levels} {
             rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         }
     }
     foreach level $levels {
-        if {$level == 5} {
-            box values [um [expr {$x - 0.31}]] [um [expr {$y - 0.31}]] [um [expr {$x + 0.31}]] [um [expr {$y + 0.31}]]
-        } else {
-            box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-        }
+        set half [expr {$level == 5 ? 0.31 : 0.1}]
+        box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
         # The kit's via procedures read the box in internal units
         units internal
         sg13g2::via${level}_draw
@@ -52,15 +49,18 @@ proc pin {layer x1 y1 x2 y2 name} {
 # Place a hv MOS at x with its gate contacts toward the channel. Contact columns are
 # computed, not read back: the generator puts the first 0.15 um inside the diffusion
 # (0.77 um inside a PMOS's own well) and repeats them every l + 0.38 um.
-proc mos {name kind w l nf x y_edge} {
+proc mos {name kind w l nf x y_edge {pass 0}} {
     if {$kind eq "n"} {
         set face {topc 1 botc 0}
     } else {
         set face {topc 0 botc 1}
     }
+    # A pass device gets one contact in each column and no vias, which the wiring adds
+    # where they keep clear of the other column
+    set contacts [expr {$pass ? {diffcov 30 viasrc 0 viadrn 0} : {}}]
     box values [um $x] 0um [um $x] 0um
     magic::gencell sg13g2::sg13_hv_${kind}mos $name w $w l $l nf $nf m 1 guard 0 \
-        {*}$face conn_gates 1 viagate 0 doports 0
+        {*}$face conn_gates 1 viagate 0 {*}$contacts doports 0
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set height [expr {$y2 - $y1}]
@@ -84,7 +84,8 @@ proc mos {name kind w l nf x y_edge} {
         lappend stripes [expr {$first + $i * $pitch}]
     }
     return [dict create stripes $stripes diff_mid $diff_mid bar $bar w $w \
-        gate [expr {$first + $pitch / 2.0}] right [expr {$x + $x2 - $x1}] height $height]
+        gate [expr {$first + $pitch / 2.0}] right [expr {$x + $x2 - $x1}] height $height \
+        pass $pass]
 }
 
 # OTA devices: name, kind, w per finger, l, fingers, nets of the contact columns, gate net.
@@ -114,23 +115,31 @@ set pmos_ota {
     xmp1   p 8    1   4 {vdd f1 vdd f1 vdd}    vbp
     xmp2   p 8    1   4 {vdd f2 vdd f2 vdd}    vbp
     xmc1   p 6    0.5 4 {f1 x1 f1 x1 f1}       vbpc
-    xmc2   p 6    0.5 4 {f2 out f2 out f2}     vbpc
+    xmc2   p 6    0.5 4 {f2 out_p f2 out_p f2} vbpc
 }
 
-# Switches: name, side a, side b, enable
+# Switches: name, enable, contact columns of the pass NMOS and of the pass PMOS. SR1 comes
+# first, so that the bank line never passes it. The column line takes the first column,
+# with no via there, and leaves the row straight outward. The tie's PMOS puts out first,
+# so that the out_p track stops short of its bank stub.
 set gates {
-    xg1a coln bank g1
-    xg1b coln bank g1
-    xg1c coln bank g1
-    xg1d coln bank g1
-    xtie bank out  tie
-    xsr1 coln out  sr1
+    xsr1 sr1 {coln out}  {coln out_p}
+    xtie tie {bank out}  {out_p bank}
+    xg1a g1  {coln bank} {coln bank}
+    xg1b g1  {coln bank} {coln bank}
+    xg1c g1  {coln bank} {coln bank}
+    xg1d g1  {coln bank} {coln bank}
 }
 
-# Channel tracks on metal3, bottom to top. The six switch inverters share the en_b track.
-# The column line runs between empty tracks, and out and bank lie next to the PMOS row,
-# so that the switch stubs of coln and of out or bank run side by side only briefly.
-set tracks {vss - coln - - vref ib tail vbp vbpc vbnc zb rp rn f1 f2 x1 y1 y2 g1 tie sr1 en_b - out bank vdd}
+# The extracted PMOS carries less gate overlap than the schematic's, so SR1 would open with
+# less of the complement's feedthrough. Each pass PMOS runs its gate line alongside the
+# column strap for this far (um), which brings the two halves back into balance.
+set gate_trim 0.45
+
+# Channel tracks on metal3, bottom to top. The column line has no track. Out has a track
+# at each row (out_p for the PMOS), so that no out stub runs along an enable stub or along
+# bank, which joins the column line at the highest gain. Vss lies between bank and out.
+set tracks {bank vss out vref ib tail vbp vbpc vbnc zb rp rn f1 f2 x1 y1 y2 en en_b vdd out_p}
 set track_pitch 0.7
 set track_base 3.0
 set index 0
@@ -138,6 +147,7 @@ foreach net $tracks {
     set track_y($net) [expr {$track_base + $index * $track_pitch}]
     incr index
 }
+foreach net {g1 tie sr1} { set track_y($net) $track_y(en) }
 set channel_top [expr {$track_base + ($index - 1) * $track_pitch}]
 set nmos_top 0.0
 set pmos_bottom [expr {$channel_top + 3.5}]
@@ -154,24 +164,66 @@ proc add_pin {net x} {
     }
 }
 
+# The column line leaves each row straight outward, below the NMOS ring or above the
+# PMOS ring, where it is drawn once the rows are placed
+proc tap_coln {x y side} {
+    global coln_taps
+    lappend coln_taps($side) [list $x $y]
+}
+
+# Bring the gate contact out toward the channel and across to the gate stub left of the
+# device. The bar runs clear of the first contact column, not just above it.
+proc lift_gate {dev lift} {
+    set contact [dict get $dev bar]
+    set bar [expr {$contact + $lift}]
+    set x0 [lindex [dict get $dev stripes] 0]
+    vwire m1 [dict get $dev gate] $contact $bar 0.16
+    rect m1 [expr {$x0 - 0.65}] [expr {$bar - 0.08}] [expr {[dict get $dev gate] + 0.08}] [expr {$bar + 0.08}]
+    return $bar
+}
+
+# A pass device whose columns both run to the channel steps its second stub outward,
+# so that the two stubs do not run side by side
+proc spread {dev nets x} {
+    set last [expr {$x == [lindex [dict get $dev stripes] end]}]
+    return [expr {[dict get $dev pass] && $last && "coln" ni $nets ? 0.85 : 0.0}]
+}
+
 # Wire an NMOS up to the channel on metal2
 proc wire_nmos {dev nets gate_net} {
     global track_y
     foreach x [dict get $dev stripes] net $nets {
-        # A narrow device's contact pad is below the metal1 minimum area: lengthen it downward
-        if {[dict get $dev w] < 0.5} {
-            set mid [dict get $dev diff_mid]
-            rect m1 [expr {$x - 0.15}] [expr {$mid - 0.35}] [expr {$x + 0.15}] [expr {$mid + 0.1}]
+        set mid [dict get $dev diff_mid]
+        if {$net eq "coln"} {
+            rect m1 [expr {$x - 0.13}] [expr {$mid - 1.25}] [expr {$x + 0.13}] [expr {$mid + 0.08}]
+            via 1 $x [expr {$mid - 1.1}]
+            tap_coln $x [expr {$mid - 1.1}] n
+            continue
         }
-        vwire m2 $x [dict get $dev diff_mid] $track_y($net)
+        # A narrow device's contact pad is below the metal1 minimum area: widen it away
+        # from the other contact, which keeps source to drain coupling low
+        if {[dict get $dev w] < 0.5} {
+            set side [expr {$x == [lindex [dict get $dev stripes] 0] ? -1 : 1}]
+            rect m1 [expr {$x - 0.13 * $side}] [expr {$mid - 0.105}] [expr {$x + 0.5 * $side}] [expr {$mid + 0.105}]
+        }
+        if {[dict get $dev pass]} { via 1 $x $mid }
+        set step [spread $dev $nets $x]
+        if {$step > 0} {
+            hwire m2 $mid [expr {$x - 0.1}] [expr {$x + $step + 0.1}] 0.2
+            set x [expr {$x + $step}]
+        }
+        vwire m2 $x $mid $track_y($net)
         via 2 $x $track_y($net)
         add_pin $net $x
     }
     set x0 [lindex [dict get $dev stripes] 0]
     set xg [expr {$x0 - 0.65}]
-    set bar [dict get $dev bar]
-    rect m1 $xg [expr {$bar - 0.08}] [dict get $dev gate] [expr {$bar + 0.08}]
+    set bar [lift_gate $dev 0.5]
     via 1 $xg $bar
+    if {$gate_net eq "coln"} {
+        tap_coln $xg $bar n
+        return
+    }
     vwire m2 $xg $bar $track_y($gate_net)
     via 2 $xg $track_y($gate_net)
     add_pin $gate_net $xg
@@ -181,17 +233,36 @@ proc wire_nmos {dev nets gate_net} {
 proc wire_pmos {dev nets gate_net} {
     global track_y
     foreach x [dict get $dev stripes] net $nets {
-        via {2 3} $x [dict get $dev diff_mid]
-        vwire m4 $x [dict get $dev diff_mid] $track_y($net)
+        set mid [dict get $dev diff_mid]
+        if {$net eq "coln"} {
+            rect m1 [expr {$x - 0.13}] [expr {$mid - 0.05}] [expr {$x + 0.13}] [expr {$mid + 1.35}]
+            via {1 2 3} $x [expr {$mid + 1.2}]
+            tap_coln $x [expr {$mid + 1.2}] p
+            continue
+        }
+        if {[dict get $dev pass]} {
+            rect m1 [expr {$x - 0.13}] [expr {$mid - 0.18}] [expr {$x + 0.13}] [expr {$mid + 0.18}]
+            via {1 2 3} $x $mid
+        } else {
+            via {2 3} $x $mid
+        }
+        set step [spread $dev $nets $x]
+        if {$step > 0} {
+            hwire m4 $mid [expr {$x - 0.1}] [expr {$x + $step + 0.1}] 0.2
+            set x [expr {$x + $step}]
+        }
+        vwire m4 $x $mid $track_y($net)
         via 3 $x $track_y($net)
         add_pin $net $x
     }
     set x0 [lindex [dict get $dev stripes] 0]
     set xg [expr {$x0 - 0.65}]
-    set bar [dict get $dev bar]
-    rect m1 $xg [expr {$bar - 0.08}] [dict get $dev gate] [expr {$bar + 0.08}]
+    set bar [lift_gate $dev -0.5]
     via {1 2 3} $xg $bar
     vwire m4 $xg $bar $track_y($gate_net)
+    if {[lindex $nets 0] eq "coln"} {
+        vwire m4 $xg $bar [expr {[dict get $dev diff_mid] + 1.2 + $::gate_trim}]
+    }
     via 3 $xg $track_y($gate_net)
     add_pin $gate_net $xg
 }
@@ -214,18 +285,19 @@ foreach {name kind w l nf nets gate} $pmos_ota {
     set pmos_high [expr {max($pmos_high, $pmos_bottom + [dict get $dev height])}]
     set x [expr {[dict get $dev right] + $device_gap}]
 }
-set x [expr {max($nmos_end, $x) + 1.0}]
+set x [expr {max($nmos_end, $x) + 4.0}]
 
-# Place the switches in 8 um slots. The NMOS switch sits right and the PMOS switch left,
-# so that their long stubs to the far side of the channel lie 2.4 um apart.
-foreach {name a b enable} $gates {
+# Place the switches in 8 um slots after a 4 um space, which keeps SR1's gate stubs clear
+# of the output stage. The NMOS switch sits right and the PMOS switch left, so that their
+# long stubs to the far side of the channel lie apart.
+foreach {name enable n_nets p_nets} $gates {
     set track_y(${name}_en_b) $track_y(en_b)
     set dev [mos ${name}_m2 n 0.3 0.45 1 $x $nmos_top]
     wire_nmos $dev [list ${name}_en_b vss] $enable
-    set dev [mos ${name}_m3 n 0.3 0.45 1 [expr {$x + 3.8}] $nmos_top]
-    wire_nmos $dev [list $b $a] $enable
-    set dev [mos ${name}_m4 p 0.6 0.4 1 $x $pmos_bottom]
-    wire_pmos $dev [list $b $a] ${name}_en_b
+    set dev [mos ${name}_m3 n 0.3 0.45 1 [expr {$x + 3.8}] $nmos_top 1]
+    wire_nmos $dev $n_nets $enable
+    set dev [mos ${name}_m4 p 0.6 0.4 1 $x $pmos_bottom 1]
+    wire_pmos $dev $p_nets ${name}_en_b
     set dev [mos ${name}_m1 p 0.6 0.4 1 [expr {$x + 3.8}] $pmos_bottom]
     wire_pmos $dev [list ${name}_en_b vdd] $enable
     set x [expr {$x + 8.0}]
@@ -261,131 +333,237 @@ vwire m4 $tie_x $pmos_ring $track_y(vdd)
 via 3 $tie_x $track_y(vdd)
 add_pin vdd $tie_x
 
-# Capacitor arrays. Every unit's top plate is strapped up and its bottom plate down to
-# metal4 buses between the rows, and the buses end on vertical metal2 trunks beside the
-# array. Units sit 10 um apart: at 8 um neighbouring top plates couple 0.29 fF, at 10 um 0.17 fF.
+# Capacitor arrays. The units sit in holes of a metal5 mesh on vss, which shields the
+# bottom plate wiring from the top plate wiring. Each unit's bottom plate drops through
+# via4 onto a metal4 bus of its net under its row, and its top plate is strapped up on
+# TopMetal1 to a bus of its net in the gap above, or down to the vss line of the gap below
+# for a dummy. Each gap holds one bus and, between that bus and the next row, a vss line,
+# so that every top plate and bus faces vss or its own net, and every unit of a net sees
+# the same structure.
 set unit 6.92
-set cap_count 0
-set unit_pitch 10.0
-set array_x [expr {$row_end + 16.0}]
+set column_pitch 10.0
+set row_pitch 13.52
+set bottom_order {vss out pix0 pix1 pix2 pix3}
 
-# Set the trunks of the main array; the column line's is the farthest out, 3 um off the others
-foreach {net offset} {pix0 1.5 pix1 2.5 pix2 3.5 pix3 4.5 out 5.5 bank 6.5 vss 7.5 coln 10.5} {
-    dict set main_trunks $net [expr {$array_x - $offset}]
-}
-
-proc bus_slots {nets order} {
-    set slots {}
-    foreach net $order {
-        if {$net in $nets} { lappend slots $net }
+# Widen a trunk to reach y
+proc reach {trunks net x y} {
+    if {[dict exists $trunks $net]} {
+        lassign [dict get $trunks $net] x low high
+        set y [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        set y [list $y $y]
     }
-    return $slots
+    return [dict set trunks $net [list $x {*}$y]]
 }
 
-# Draw one array from its rows, bottom row first, each entry top_net/bottom_net. A gap holds
-# the top-plate buses of the row below, at fixed slots of top_order ("-" leaves a slot empty),
-# and above them the bottom-plate buses of the row above, packed in the order of bottom_order.
-proc cap_array {rows x0 y0 top_order bottom_order bottom_slots trunks} {
-    global unit unit_pitch trunk_span
-    set top_slots [llength $top_order]
-    set gap [expr {2.6 + 0.8 * ($top_slots + $bottom_slots)}]
-    set row_pitch [expr {$unit + $gap}]
+# Draw one array from its rows, bottom row first, each entry top_net/bottom_net, with the
+# lower left plate's corner at x0 y0. A row's top bus leaves through an opening in the vss
+# frame for a TopMetal1 trunk on the side given in sides. Bottom buses other than vss join
+# metal3 trunks in the column gaps, one gap for each net of bottom_order after vss. The
+# mesh reaches mesh_below under the first row. Returns the trunks as net {x low high}.
+proc cap_array {rows x0 y0 sides mesh_below} {
+    global unit column_pitch row_pitch bottom_order
     set columns [llength [lindex $rows 0]]
-    set bus_start [expr {$x0 - $unit / 2.0 - 0.5}]
-    set bus_end [expr {$x0 + ($columns - 1) * $unit_pitch + $unit / 2.0 + 0.5}]
     set nrows [llength $rows]
+    set half [expr {$unit / 2.0}]
+    set cx0 [expr {$x0 + $half}]
+    set cxn [expr {$cx0 + ($columns - 1) * $column_pitch}]
+    set frame(left) [expr {$cx0 - 5.12}]
+    set frame(right) [expr {$cxn + 5.12}]
+    set trunk_x(left) [expr {$cx0 - 8.4}]
+    set trunk_x(right) [expr {$cxn + 8.4}]
+    set cy0 [expr {$y0 + $half}]
+    set low [expr {$cy0 - 5.12}]
+    set high [expr {$cy0 + ($nrows - 1) * $row_pitch + 8.4}]
+    set trunks {}
+
+    # Lay the mesh, then open a hole for every plate
+    rect m5 [expr {$frame(left) - 1.5}] [expr {$y0 - $mesh_below}] \
+        [expr {$frame(right) + 1.5}] [expr {$high + 3.0}]
+    for {set r 0} {$r < $nrows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set cx [expr {$cx0 + $c * $column_pitch}]
+            set cy [expr {$cy0 + $r * $row_pitch}]
+            box values [um [expr {$cx - $half - 0.3}]] [um [expr {$cy - $half - 0.3}]] \
+                [um [expr {$cx + $half + 0.3}]] [um [expr {$cy + $half + 0.3}]]
+            erase m5
+        }
+    }
+
+    # Draw the vss frame and the vss line below each row and above the top row
+    foreach side {left right} {
+        vwire m6 $frame($side) [expr {$low - 0.82}] [expr {$high + 0.82}] 1.64
+    }
     for {set r 0} {$r <= $nrows} {incr r} {
-        set gap_bottom [expr {$y0 + $r * $row_pitch}]
+        set y [expr {$cy0 + $r * $row_pitch - 5.12}]
+        hwire m6 $y $frame(left) $frame(right) 1.64
+        for {set c 0} {$c < $columns - 1} {incr c} {
+            via 5 [expr {$cx0 + ($c + 0.5) * $column_pitch}] $y
+        }
+    }
 
-        # Run the buses of this gap to their trunks
-        set buses {}
-        if {$r > 0} {
-            foreach cell [lindex $rows [expr {$r - 1}]] {
-                set net [lindex [split $cell /] 0]
-                dict set buses top/$net [expr {$gap_bottom + 2.2 + 0.8 * [lsearch $top_order $net]}]
-            }
-        }
-        if {$r < $nrows} {
-            set nets [lmap cell [lindex $rows $r] {lindex [split $cell /] 1}]
-            set k 0
-            foreach net [bus_slots $nets $bottom_order] {
-                dict set buses bottom/$net [expr {$gap_bottom + 2.8 + 0.8 * ($top_slots + $k)}]
-                incr k
-            }
-        }
-        dict for {key y} $buses {
-            set net [lindex [split $key /] 1]
-            set x [dict get $trunks $net]
-            hwire m4 $y [expr {min($x, $bus_start)}] [expr {max($x, $bus_end)}] 0.4
-            via {3 2} $x $y
-            lappend trunk_span($net,$x) $y
-        }
-        if {$r == $nrows} { continue }
+    for {set r 0} {$r < $nrows} {incr r} {
+        set cy [expr {$cy0 + $r * $row_pitch}]
+        set row [lindex $rows $r]
 
-        # Place the units of row r, bottom plate strapped down, top plate up to the next gap
-        set row_bottom [expr {$gap_bottom + $gap}]
-        set next_gap [expr {$row_bottom + $unit}]
+        # Run the row's top bus through an opening in the frame to its trunk
+        set top_net ""
+        foreach cell $row {
+            set net [lindex [split $cell /] 0]
+            if {$net ne "vss"} { set top_net $net }
+        }
+        if {$top_net ne ""} {
+            set side [dict get $sides $top_net]
+            set bus [expr {$cy + 5.12}]
+            box values [um [expr {$frame($side) - 0.82}]] [um [expr {$bus - 2.46}]] \
+                [um [expr {$frame($side) + 0.82}]] [um [expr {$bus + 2.46}]]
+            erase m6
+            set far [expr {$side eq "left" ? $cxn + 2.66 : $cx0 - 2.66}]
+            hwire m6 $bus $trunk_x($side) $far 1.64
+            set trunks [reach $trunks $top_net $trunk_x($side) $bus]
+        }
+
+        # Lay the row's bottom buses under the plates
+        set nets {}
+        foreach net $bottom_order {
+            if {[lsearch -glob $row */$net] >= 0} { lappend nets $net }
+        }
+        set k 0
+        foreach net $nets {
+            set bus_y($net) [expr {$cy + ($k - ([llength $nets] - 1) / 2.0) * 1.6}]
+            hwire m4 $bus_y($net) [expr {$cx0 - $half - 1.5}] [expr {$cxn + $half + 1.5}] 0.4
+            if {$net eq "vss"} {
+                via 4 [expr {$cx0 - $half - 1.2}] $bus_y($net)
+                via 4 [expr {$cxn + $half + 1.2}] $bus_y($net)
+            } else {
+                set x [expr {$cx0 + ([lsearch $bottom_order $net] - 0.5) * $column_pitch}]
+                via 3 $x $bus_y($net)
+                set trunks [reach $trunks $net $x $bus_y($net)]
+            }
+            incr k
+        }
+
+        # Place the units and strap their plates
         set c 0
-        foreach cell [lindex $rows $r] {
+        foreach cell $row {
             lassign [split $cell /] top_net bottom_net
-            set cx [expr {$x0 + $c * $unit_pitch}]
-            box values [um [expr {$cx - $unit / 2.0}]] [um $row_bottom] [um [expr {$cx - $unit / 2.0}]] [um $row_bottom]
+            set cx [expr {$cx0 + $c * $column_pitch}]
+            box values [um [expr {$cx - $half}]] [um [expr {$cy - $half}]] [um [expr {$cx - $half}]] [um [expr {$cy - $half}]]
             magic::gencell sg13g2::cap_cmim cap_${r}_${c}_[incr ::cap_count] w 5.72 l 5.72 doports 0
-            set y [dict get $buses bottom/$bottom_net]
-            rect m5 [expr {$cx - 0.5}] [expr {$y - 0.2}] [expr {$cx + 0.5}] $row_bottom
-            via 4 $cx $y
-            set y [expr {$next_gap + 2.2 + 0.8 * [lsearch $top_order $top_net]}]
-            rect m6 [expr {$cx - 0.82}] [expr {$next_gap - 0.8}] [expr {$cx + 0.82}] [expr {$next_gap + 1.64}]
-            rect m5 [expr {$cx - 0.5}] [expr {$next_gap + 0.6}] [expr {$cx + 0.5}] [expr {$y + 0.2}]
-            via 5 $cx [expr {$next_gap + 1.01}]
-            via 4 $cx $y
+            via 4 [expr {$cx - 3.16}] $bus_y($bottom_net)
+            if {$top_net eq "vss"} {
+                vwire m6 $cx [expr {$cy - 4.3}] [expr {$cy - 2.16}] 1.64
+            } else {
+                vwire m6 $cx [expr {$cy + 2.16}] [expr {$cy + 4.4}] 1.64
+            }
             incr c
         }
     }
+
+    # Draw the trunks, on TopMetal1 for top buses and on metal3 for bottom buses
+    dict for {net trunk} $trunks {
+        lassign $trunk x low high
+        if {[dict exists $sides $net]} {
+            vwire m6 $x [expr {$low - 0.82}] [expr {$high + 0.82}] 1.64
+        } else {
+            vwire m3 $x $low $high 0.3
+        }
+    }
+    return $trunks
 }
 
-# Draw the main array: Cpix (pixN) and C1 fixed (F) symmetric about the centre, C1 switched
-# (S) around them, and a ring of dummies (D)
+# Draw the column line on TopMetal1, below the NMOS ring and above the PMOS ring, and join
+# both lines at the main array's column trunk, beyond the switches
+set coln_y(n) [expr {$nmos_low - 4.0}]
+set coln_y(p) [expr {$pmos_high + 4.0}]
+set coln_x [expr {$row_end + 4.0}]
+foreach tap $coln_taps(n) {
+    lassign $tap x y
+    vwire m2 $x $y $coln_y(n)
+    via {2 3 4 5} $x $coln_y(n)
+}
+foreach tap $coln_taps(p) {
+    lassign $tap x y
+    vwire m4 $x $y $coln_y(p)
+    via {4 5} $x $coln_y(p)
+}
+foreach side {n p} {
+    set first [tcl::mathfunc::min {*}[lmap tap $coln_taps($side) {lindex $tap 0}]]
+    hwire m6 $coln_y($side) [expr {$first - 0.82}] [expr {$coln_x + 0.82}] 1.64
+}
+
+# Draw the main array: Cpix (pixN) and C1 fixed (F) in the column line's rows, C1 switched
+# (S) in the bank's rows between them, and a ring of dummies (D)
+set cap_count 0
 set names {D vss/vss S bank/out F coln/out}
 set layout_rows {
-    {D D D D D D D}
-    {D S S F S S D}
-    {D S pix2 F pix3 S D}
-    {D S pix0 F pix1 S D}
-    {D S S F S S D}
-    {D D D D D D D}
+    {D D D D D D}
+    {D S S S S D}
+    {D F pix0 pix1 F D}
+    {D S S S S D}
+    {D F pix2 pix3 F D}
+    {D S S S S D}
+    {D D D D D D}
 }
 set rows {}
 foreach row $layout_rows {
-    set cells {}
-    foreach code $row {
-        if {[dict exists $names $code]} {
-            lappend cells [dict get $names $code]
-        } else {
-            lappend cells coln/$code
-        }
-    }
-    lappend rows $cells
+    lappend rows [lmap code $row {
+        expr {[dict exists $names $code] ? [dict get $names $code] : "coln/$code"}
+    }]
 }
-set main_bottom [expr {$pmos_bottom - 1.0}]
-cap_array $rows $array_x $main_bottom {coln - vss bank} {vss out pix0 pix1 pix2 pix3} 4 $main_trunks
+set array_y 9.0
+set main [cap_array $rows [expr {$coln_x + 8.4 - $unit / 2.0}] $array_y {coln left bank right} $array_y]
 
-# Draw the compensation array above the PMOS row, with its own trunks right of both rows
-set comp_trunks [dict create out [expr {$row_end + 1.5}] vss [expr {$row_end + 2.5}]]
-set comp_x [expr {$row_end - 1.0 - $unit / 2.0 - 3 * $unit_pitch}]
-cap_array [lrepeat 4 [lrepeat 4 out/vss]] $comp_x [expr {$pmos_high + 4.0}] {out} {vss} 1 $comp_trunks
+# Run the column trunk down to the line below the NMOS ring, over a vss shield where it
+# crosses the channel tracks
+lassign [dict get $main coln] x low high
+vwire m6 $x [expr {$coln_y(n) - 0.82}] $high 1.64
+rect m5 [expr {$x - 4.0}] 0.0 [expr {$x + 4.0}] [expr {$array_y + 1.0}]
 
-# Join the trunks to the channel tracks
-foreach key [array names trunk_span] {
-    lassign [split $key ,] net x
-    if {[info exists track_y($net)]} {
-        via 2 $x $track_y($net)
-        lappend trunk_span($key) $track_y($net)
-        set span($net) [list [lindex $span($net) 0] [expr {max($x, [lindex $span($net) 1])}]]
-    }
-    set ys [lsort -real $trunk_span($key)]
-    vwire m2 $x [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 1.0}] 0.3
+# Take the bank trunk down to its track
+lassign [dict get $main bank] x low high
+vwire m6 $x [expr {$track_y(bank) - 0.82}] $low 1.64
+via {3 4 5} $x $track_y(bank)
+add_pin bank $x
+
+# Take the out trunk down to its track, and tie the mesh to the vss track beyond it
+lassign [dict get $main out] x low high
+vwire m3 $x $track_y(out) $low 0.3
+add_pin out $x
+set x [expr {$x + 1.5}]
+via {3 4} $x $track_y(vss)
+add_pin vss $x
+
+# Bring the pixel lines out above the array
+set top [expr {$array_y + [llength $rows] * $row_pitch + 4.0}]
+foreach net {pix0 pix1 pix2 pix3} {
+    lassign [dict get $main $net] x low high
+    vwire m3 $x $low $top 0.3
+    pin m3 [expr {$x - 0.15}] [expr {$top - 0.4}] [expr {$x + 0.15}] $top $net
 }
+
+# Draw the compensation array above the PMOS row. Its out trunk comes down left of the
+# rings and joins both out tracks.
+set comp_y [expr {$pmos_high + 8.0}]
+set comp [cap_array [lrepeat 4 [lrepeat 4 out/vss]] 2.94 $comp_y {out left} 3.0]
+lassign [dict get $comp out] x low high
+set y [expr {$comp_y - 4.0}]
+vwire m6 $x [expr {$y - 0.82}] $low 1.64
+via {2 3 4 5} $x $y
+vwire m2 $x $y $track_y(out)
+via 2 $x $track_y(out)
+via 2 $x $track_y(out_p)
+add_pin out $x
+add_pin out_p $x
+
+# Tie the compensation mesh to the vss track, left of the out trunk
+set x [expr {$x - 2.5}]
+set y [expr {$comp_y - 2.0}]
+hwire m5 $y [expr {$x - 0.3}] [expr {$x + 6.0}] 0.8
+via {2 3 4} $x $y
+vwire m2 $x $y $track_y(vss)
+via 2 $x $track_y(vss)
+add_pin vss $x
 
 # Draw the channel tracks
 foreach net [array names span] {
@@ -398,11 +576,6 @@ foreach net {out vref ib sr1 g1 tie vdd vss} {
     set low [lindex $span($net) 0]
     set y $track_y($net)
     pin m3 [expr {$low - 0.2}] [expr {$y - 0.15}] [expr {$low + 0.2}] [expr {$y + 0.15}] $net
-}
-foreach net {pix0 pix1 pix2 pix3} {
-    set x [dict get $main_trunks $net]
-    set y [lindex [lsort -real $trunk_span($net,$x)] end]
-    pin m2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}] $net
 }
 
 # Write the layout
