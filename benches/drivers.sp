@@ -197,6 +197,14 @@ cindex1 index1 0 50f
 cindex2 index2 0 50f
 cindex3 index3 0 50f
 
+* Guide the operating point of both gain drivers to the sequencer's reset state (gain switch open,
+* tie closed). The bridges sit at half VDDD at the operating point, and the cross-coupled NORs
+* then lose Newton's iteration at some corners. A nodeset only seeds the solution.
+.nodeset v(xctl.g1_ls)=0 v(xctl.g1_ls_b)={vdd} v(xctl.x_gain1.in_b)={vdd} v(xctl.x_gain1.qa)=0
++ v(xctl.x_gain1.qa_b)={vdd} v(g1)=0 v(xctl.x_gain1.qb)={vdd} v(xctl.x_gain1.qb_b)=0 v(tie1)={vdd}
+.nodeset v(xctl.g2_ls)=0 v(xctl.g2_ls_b)={vdd} v(xctl.x_gain2.in_b)={vdd} v(xctl.x_gain2.qa)=0
++ v(xctl.x_gain2.qa_b)={vdd} v(g2)=0 v(xctl.x_gain2.qb)={vdd} v(xctl.x_gain2.qb_b)=0 v(tie2)={vdd}
+
 .control
 set num_threads=1
 * Keep the default trtol, which ngspice lowers to 1 for any circuit with XSPICE devices.

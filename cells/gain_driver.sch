@@ -56,14 +56,14 @@ C {lab_pin.sym} 420 170 0 0 {name=lM6d lab=qa}
 C {lab_pin.sym} 380 200 0 0 {name=lM6g lab=tie}
 C {lab_pin.sym} 420 230 0 0 {name=lM6s lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=lM6b lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=M7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=M7 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 820 -130 0 0 {name=lM7d lab=vdd}
 C {lab_pin.sym} 780 -100 0 0 {name=lM7g lab=qa}
 C {lab_pin.sym} 820 -70 0 0 {name=lM7s lab=qa_b}
 C {lab_pin.sym} 820 -100 0 0 {name=lM7b lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 100 0 0 {name=M8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 100 0 0 {name=M8 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 820 70 0 0 {name=lM8d lab=qa_b}
@@ -114,14 +114,14 @@ C {lab_pin.sym} 420 770 0 0 {name=lM14d lab=qb}
 C {lab_pin.sym} 380 800 0 0 {name=lM14g lab=on}
 C {lab_pin.sym} 420 830 0 0 {name=lM14s lab=vss}
 C {lab_pin.sym} 420 800 0 0 {name=lM14b lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 500 0 0 {name=M15 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 500 0 0 {name=M15 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 820 470 0 0 {name=lM15d lab=vdd}
 C {lab_pin.sym} 780 500 0 0 {name=lM15g lab=qb}
 C {lab_pin.sym} 820 530 0 0 {name=lM15s lab=qb_b}
 C {lab_pin.sym} 820 500 0 0 {name=lM15b lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 700 0 0 {name=M16 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 700 0 0 {name=M16 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 820 670 0 0 {name=lM16d lab=qb_b}
@@ -143,3 +143,6 @@ C {lab_pin.sym} 1220 670 0 0 {name=lM18d lab=tie}
 C {lab_pin.sym} 1180 700 0 0 {name=lM18g lab=qb_b}
 C {lab_pin.sym} 1220 730 0 0 {name=lM18s lab=vss}
 C {lab_pin.sym} 1220 700 0 0 {name=lM18b lab=vss}
+T {4 and 8 um channels: a slow middle stage keeps
+the other line off for a few ns at ff_hot} 880 -120 0 0 0.2 0.2 {}
+T {as M7 and M8} 880 480 0 0 0.2 0.2 {}
