@@ -3,6 +3,16 @@
 .include $ROOT/spice/column_amp.spice
 .include $ROOT/spice/summing_amp.spice
 
+* Build each column stage from its schematic parts, because the noise terms are found by device
+* name and the extracted column_amp renumbers its devices. The drawn stage's extracted wiring to
+* AC ground is added on the column line (78 fF) and the output (243 fF), from signoff extract.
+.subckt column_stage pix0 pix1 pix2 pix3 out vref ib sr1 g1 tie vdd vss
+xota vref coln out ib vdd vss ota
+xnet pix0 pix1 pix2 pix3 coln out sr1 g1 tie vdd vss column_network
+cx_coln coln vss 78f
+cx_out out vss 243f
+.ends column_stage
+
 * Switch states of one configuration, and the gains of the probes
 .param reset_on=1 rs_high=1 sr1_on=1 sr2_on=1 csa_on=0 csb_on=1
 .param vaps_set=1.46 follower_gain=0.85 charge_ratio=1.0 column_ratio=1.0 summing_ratio=1.0
@@ -147,13 +157,13 @@ vsr1 sr1_s vss {sr1_on*vdd}
 rsr1 sr1_s sr1 1k
 rg1 g1 vss 1k
 rtie1 tie1 vdd 1k
-xcolumn0 pix0_0 pix1_0 pix2_0 pix3_0 amp0 vref ib0 sr1 g1 tie1 vdd vss column_amp
+xcolumn0 pix0_0 pix1_0 pix2_0 pix3_0 amp0 vref ib0 sr1 g1 tie1 vdd vss column_stage
 cw_amp0 amp0 vss 30f
-xcolumn1 pix0_1 pix1_1 pix2_1 pix3_1 amp1 vref ib1 sr1 g1 tie1 vdd vss column_amp
+xcolumn1 pix0_1 pix1_1 pix2_1 pix3_1 amp1 vref ib1 sr1 g1 tie1 vdd vss column_stage
 cw_amp1 amp1 vss 30f
-xcolumn2 pix0_2 pix1_2 pix2_2 pix3_2 amp2 vref ib2 sr1 g1 tie1 vdd vss column_amp
+xcolumn2 pix0_2 pix1_2 pix2_2 pix3_2 amp2 vref ib2 sr1 g1 tie1 vdd vss column_stage
 cw_amp2 amp2 vss 30f
-xcolumn3 pix0_3 pix1_3 pix2_3 pix3_3 amp3 vref ib3 sr1 g1 tie1 vdd vss column_amp
+xcolumn3 pix0_3 pix1_3 pix2_3 pix3_3 amp3 vref ib3 sr1 g1 tie1 vdd vss column_stage
 cw_amp3 amp3 vss 30f
 
 * Summing stage at the highest gain, 1 pF of the next stage

@@ -51,11 +51,41 @@ Pixel reset noise read too high
 -------------------------------
 The noise bench first took the pixel reset term from the PD voltage in ``.noise``, which read 3.7 times too high (350 uV at WOUT at tt), because it counts charge that only moves inside the photodiode. The term is now the charge that flows through each pixel's reset drain.
 
+Short bank tie gap
+------------------
+The first gain driver let each NOR start to switch as soon as the other line left its rail, so the lock-out was only about two gate delays: 0.27 ns on the G2 line at tt and 0.21 ns at the fast, cold, high-supply crossing, in the drivers bench (``signoff sim drivers`` and the crossings runs on commit 8cc8603). The middle inverter of each feedback path now has 4 um (PMOS) and 8 um (NMOS) channels. The gap is 2.19 ns at tt, 1.60 ns at ff, -20 C and 3.6 V, and 3.06 ns at ss, 85 C and 3.0 V (``signoff sim crossings/fourhaar_crossings.toml drivers`` on commit ac389e9), and the row bank_tie_gap holds it to 1 ns.
+
+Operating point of the drivers bench
+------------------------------------
+The drivers bench finds its operating point with the sequencer's bridges at half VDDD. The cross-coupled NOR pair of a gain driver then lost Newton's iteration at tt with res, cap and hbt at wcs ("timestep too small" at ``xctl.x_gain1.qa``), and after the gain driver's middle stages were lengthened, at tt and at ff, -20 C, 3.6 V too. The deck now sets a ``.nodeset`` on both gain drivers at the reset state (gain switch open, tie closed), which only seeds the operating point.
+
+Second reset in the drivers bench
+---------------------------------
+To switch a gain line in both directions inside its 9.2 us, the drivers bench resets the sequencer a second time. The first attempt released that reset in phase A, where it opened SR2 asynchronously and sr2_lead read -98.7 ns. The second reset now falls in the clock gap after the last checked phase, where every gated switch is already open.
+
+Stability operating points
+--------------------------
+Plain Newton iteration never converges on the stability circuit, so every analysis fell back to gmin stepping after 100 wasted iterations. The deck sets ``noopiter``, and each CSB setting of the summing stage is measured once instead of twice, which cut the run from 4 min 18 s to 3 min 53 s at tt with every margin unchanged within 0.0004 degrees.
+
+Layout rules met while drawing the column stage
+-----------------------------------------------
+The kit's Magic via procedures read the box in internal units and refused every via until the script switched units around each call. Narrow switch contact pads and the middle metals of via stacks broke the minimum-area rules (M1.d, M2/M3.d) and were padded. Gaps under 0.86 um between the guard rings and the devices were bridged into thin-oxide slivers (TGO.f), so the rings stand 1.5 um off the devices and their diffusion is 0.2 um wider. The widened n-well tie then lost its 0.62 um well enclosure (NW.e1) and was widened inward instead. The dummy units put vss on both sides of one gap, and two vss buses overwrote each other in the script until the buses were keyed by zone.
+
+Column line coupling in the first layout
+----------------------------------------
+The first drawn column stage had a gain of 0.2382 against 0.25001 on the schematic and an offset of 5.35 mV against -0.05 mV at tt (``signoff sim signoff/column_amp.toml column_linearity``, extracted and ``--schematic``, on commit d6b9062). About 10 fF from the column line to the bank and the output added to C1 (with G1 open the bank is tied to the output), which reaches a full-scale LL coefficient as about 38 mV. SR1's gate lines coupled unequally to the column line (0.376 fF from sr1 against 0.230 fF from its complement) and sr1 coupled to the output by 1.95 fF, which together gave most of the offset. The column line now leaves each switch outward on TopMetal1 and crosses the channel over a metal5 vss shield. The capacitor units sit in holes of a vss mesh, with a vss line between every top-plate bus and the next row, column-line rows alternate with bank rows, and the column buses leave on the opposite side from the bank buses. The G1 pass devices have one contact per column on the column-line side. The gain is now 0.249836 (-0.07%) and the offset -0.082 mV at tt, and both stay within 0.07% and 0.1 mV of the schematic at ss_cold and ff_hot and with C1 = 16 units.
+
+The extracted devices carry ``pre_layout=0``, which removes most of the PMOS gate overlap from the model on the expectation that extraction adds the gate-to-contact fringe back. Magic adds back less of it, so SR1 opened with too little complement feedthrough and left 0.65 mV of offset with every wiring capacitor deleted. Each pass PMOS on the column line runs its gate line 0.45 um along the column strap (``gate_trim`` in layout/column_amp.tcl, about 0.06 fF), which balances the residual at all three corners. The trim is sized on Magic's extraction, so if silicon carries the whole fringe that the kit model assumes it would over-balance, by about 0.7 mV at Vamp.
+
+Noise terms on the drawn column stage
+-------------------------------------
+Once column_amp carried its layout, the noise bench's post script failed at ff_hot ("the closed switch ... xsr1 adds no noise"), because it finds each noise term by device name and the extracted netlist renumbers the devices. The noise row is a schematic figure, so the bench now builds each column stage from its schematic OTA and column network, with the drawn stage's extracted wiring to AC ground added on the column line (78 fF) and the output (243 fF). The stability bench does the same. The LL noise at ff_hot is 337.35 uV with these loads (``signoff sim noise --corner ff_hot``), against 326.73 uV with no column wiring at all.
+
 Crossed corners
 ---------------
-The sign-off corners pair the slow process with the cold and the fast process with the hot end. Before the corners count as closed, the shortest bench of each block is run once at five crossed corners, and the tile bench is run at tt with VAPS 30 mV below and 30 mV above the level that it calibrates. These runs are not part of CI. You start them with ``make crossings``, which runs at most three simulations at once and then writes the tables below to build/crossings/table.rst (``scripts/crossings_table.py``). Each run leaves build/crossings/BENCH.CROSSING.log with the command, the commit and the number of changed files, the number of estimated wire loads (``cw_`` lines) in spice/column_amp.spice, everything that ``signoff sim`` printed, its exit status and its times, next to its own ``--out`` folder. A log that exists is not run again, so you delete it to repeat a run. A run that fails still has a log and becomes a row of the table.
+The sign-off corners pair the slow process with the cold end and the fast process with the hot end. Before the corners count as closed, the shortest bench of each block was run once at five crossed corners, and the tile bench at tt with VAPS 30 mV below and 30 mV above the level that it calibrates. These runs are not part of CI. You start them with ``make crossings``, which runs at most three simulations at once and writes the tables below to build/crossings/table.rst (``scripts/crossings_table.py``). Each run leaves build/crossings/BENCH.CROSSING.log with the command, the commit and the number of changed files, the number of estimated wire loads in spice/column_amp.spice, everything that ``signoff sim`` printed, its exit status and its times. A log that exists is not run again, so you delete it to repeat a run, and a run that fails still gets a log and a row.
 
-The crossed corners are defined in crossings/fourhaar_crossings.toml, which includes signoff/fourhaar.toml and so shares its benches, cells, options and rows. It lives outside signoff/ because CI runs every configuration there.
+The crossed corners are defined in crossings/fourhaar_crossings.toml, which includes signoff/fourhaar.toml and so shares its benches, cells, options and rows. It lives outside signoff/ because CI runs every configuration there. The tile runs set ``vaps_offset``, a parameter of benches/tile.sp that is added to the calibrated level and is 0 in sign-off.
 
 ============  =======  =====  ===========  =============  ======
 Corner        Process  VDD    Temperature  res, cap, hbt  VDDD
@@ -67,72 +97,70 @@ tt_wcs        tt       3.3 V  27 C         wcs            1.2 V
 tt_bcs        tt       3.3 V  27 C         bcs            1.2 V
 ============  =======  =====  ===========  =============  ======
 
-The tile runs set ``vaps_offset``, a parameter of benches/tile.sp that is added to the calibrated level (20 mV above the highest dark level). It is 0 by default, so the sign-off run is unchanged. A crossing can also be reached from a sign-off corner with one ``--at`` option for each name, for example ``signoff sim signoff/fourhaar.toml startup --corner ss_cold --at vdd=3.0 --at temp=85``. A comma inside one option makes a sweep, so ``--at vdd=3.0,temp=85`` is refused.
+Every figure below is from the schematic, and the column stage had no estimated wire loads (as committed with its layout in d6b9062). The drawn column stage was not yet simulated in these runs. Every row is met at every crossing. The drivers bench first failed at tt_wcs, where its operating point was lost in a gain driver (see "Operating point of the drivers bench"), and its bank_tie_gap read 0.21 to 0.38 ns before the gain driver was slowed (see "Short bank tie gap"). The drivers runs below are the repeat on commit ac389e9, after both fixes. The largest settling figure is settle_summing at ss_hot_low with C2 = 16 units (0.0896 mV), and at VAPS 30 mV below and above its calibrated level the tile read every coefficient within 0.406 mV and 0.405 mV.
 
-Every figure below is from the schematic. The column stage had no estimated wire loads (``cw_`` count 0), as committed with its layout in d6b9062. The block benches ran on d6b9062 with uncommitted edits in the tree, and each bench ran the same deck and cells at its five crossings (compared in the run.sp and cells.spice that each run leaves). The tile runs started earlier, on d00b42f with the wire loads already removed. Every row is met except the three rows of the drivers bench at tt_wcs, which gave no figure.
+================  ============  ========================  ============================================  ===========  ====================  =============================
+Bench             Crossing      Row                       Figures                                       Limit        Result                Run
+================  ============  ========================  ============================================  ===========  ====================  =============================
+column_linearity  ss_hot_low    column_linearity          0.0398 mV                                     at most 4    met on the schematic  column_linearity.ss_hot_low
+column_linearity  ss_hot_low    column_linearity_stretch  0.0398 mV                                     at most 2    met on the schematic  column_linearity.ss_hot_low
+column_linearity  ff_hot_low    column_linearity          0.0879 mV                                     at most 4    met on the schematic  column_linearity.ff_hot_low
+column_linearity  ff_hot_low    column_linearity_stretch  0.0879 mV                                     at most 2    met on the schematic  column_linearity.ff_hot_low
+column_linearity  ff_cold_high  column_linearity          0.0778 mV                                     at most 4    met on the schematic  column_linearity.ff_cold_high
+column_linearity  ff_cold_high  column_linearity_stretch  0.0778 mV                                     at most 2    met on the schematic  column_linearity.ff_cold_high
+column_linearity  tt_wcs        column_linearity          0.0486 mV                                     at most 4    met on the schematic  column_linearity.tt_wcs
+column_linearity  tt_wcs        column_linearity_stretch  0.0486 mV                                     at most 2    met on the schematic  column_linearity.tt_wcs
+column_linearity  tt_bcs        column_linearity          0.0815 mV                                     at most 4    met on the schematic  column_linearity.tt_bcs
+column_linearity  tt_bcs        column_linearity_stretch  0.0815 mV                                     at most 2    met on the schematic  column_linearity.tt_bcs
+settle_column     ss_hot_low    settling_column           0.0054 (c1_units=4), 0.003 (c1_units=16) mV   at most 0.5  met on the schematic  settle_column.ss_hot_low
+settle_column     ff_hot_low    settling_column           0.0076 (c1_units=4), 0.003 (c1_units=16) mV   at most 0.5  met on the schematic  settle_column.ff_hot_low
+settle_column     ff_cold_high  settling_column           0.0041 (c1_units=4), 0.0 (c1_units=16) mV     at most 0.5  met on the schematic  settle_column.ff_cold_high
+settle_column     tt_wcs        settling_column           0.0004 (c1_units=4), 0.001 (c1_units=16) mV   at most 0.5  met on the schematic  settle_column.tt_wcs
+settle_column     tt_bcs        settling_column           0.0009 (c1_units=4), 0.0 (c1_units=16) mV     at most 0.5  met on the schematic  settle_column.tt_bcs
+settle_summing    ss_hot_low    settling_summing          0.0896 (c2_units=16), 0.001 (c2_units=64) mV  at most 0.5  met on the schematic  settle_summing.ss_hot_low
+settle_summing    ff_hot_low    settling_summing          0.0146 (c2_units=16), 0.002 (c2_units=64) mV  at most 0.5  met on the schematic  settle_summing.ff_hot_low
+settle_summing    ff_cold_high  settling_summing          0.0011 (c2_units=16), 0.001 (c2_units=64) mV  at most 0.5  met on the schematic  settle_summing.ff_cold_high
+settle_summing    tt_wcs        settling_summing          0.02 (c2_units=16), 0.001 (c2_units=64) mV    at most 0.5  met on the schematic  settle_summing.tt_wcs
+settle_summing    tt_bcs        settling_summing          0.0038 (c2_units=16), 0.0 (c2_units=64) mV    at most 0.5  met on the schematic  settle_summing.tt_bcs
+stability         ss_hot_low    stability_column          69.1105 deg                                   at least 60  met on the schematic  stability.ss_hot_low
+stability         ss_hot_low    stability_summing         76.4567 deg                                   at least 60  met on the schematic  stability.ss_hot_low
+stability         ff_hot_low    stability_column          69.7331 deg                                   at least 60  met on the schematic  stability.ff_hot_low
+stability         ff_hot_low    stability_summing         76.2525 deg                                   at least 60  met on the schematic  stability.ff_hot_low
+stability         ff_cold_high  stability_column          72.3106 deg                                   at least 60  met on the schematic  stability.ff_cold_high
+stability         ff_cold_high  stability_summing         78.1025 deg                                   at least 60  met on the schematic  stability.ff_cold_high
+stability         tt_wcs        stability_column          71.8724 deg                                   at least 60  met on the schematic  stability.tt_wcs
+stability         tt_wcs        stability_summing         77.1212 deg                                   at least 60  met on the schematic  stability.tt_wcs
+stability         tt_bcs        stability_column          70.3119 deg                                   at least 60  met on the schematic  stability.tt_bcs
+stability         tt_bcs        stability_summing         76.5854 deg                                   at least 60  met on the schematic  stability.tt_bcs
+tile              vaps_low      readout_tt                0.4062 mV                                     at most 8    met on the schematic  tile.vaps_low
+tile              vaps_low      coefficient_error         0.4062 mV                                     at most 8    met on the schematic  tile.vaps_low
+tile              vaps_low      power                     1.3148 mW                                     at most 2.2  met on the schematic  tile.vaps_low
+tile              vaps_high     readout_tt                0.4054 mV                                     at most 8    met on the schematic  tile.vaps_high
+tile              vaps_high     coefficient_error         0.4054 mV                                     at most 8    met on the schematic  tile.vaps_high
+tile              vaps_high     power                     1.31264 mW                                    at most 2.2  met on the schematic  tile.vaps_high
+startup           ss_hot_low    startup                   0 %                                           at most 5    met on the schematic  startup.ss_hot_low
+startup           ff_hot_low    startup                   0 %                                           at most 5    met on the schematic  startup.ff_hot_low
+startup           ff_cold_high  startup                   0 %                                           at most 5    met on the schematic  startup.ff_cold_high
+startup           tt_wcs        startup                   0 %                                           at most 5    met on the schematic  startup.tt_wcs
+startup           tt_bcs        startup                   0 %                                           at most 5    met on the schematic  startup.tt_bcs
+drivers           ss_hot_low    sr2_lead                  16.928 ns                                     at least 5   met on the schematic  drivers.ss_hot_low
+drivers           ss_hot_low    switch_sequence           0                                             at most 0    met on the schematic  drivers.ss_hot_low
+drivers           ss_hot_low    bank_tie_gap              3.055 ns                                      at least 1   met on the schematic  drivers.ss_hot_low
+drivers           ff_hot_low    sr2_lead                  12.297 ns                                     at least 5   met on the schematic  drivers.ff_hot_low
+drivers           ff_hot_low    switch_sequence           0                                             at most 0    met on the schematic  drivers.ff_hot_low
+drivers           ff_hot_low    bank_tie_gap              2.645 ns                                      at least 1   met on the schematic  drivers.ff_hot_low
+drivers           ff_cold_high  sr2_lead                  7.1 ns                                        at least 5   met on the schematic  drivers.ff_cold_high
+drivers           ff_cold_high  switch_sequence           0                                             at most 0    met on the schematic  drivers.ff_cold_high
+drivers           ff_cold_high  bank_tie_gap              1.595 ns                                      at least 1   met on the schematic  drivers.ff_cold_high
+drivers           tt_wcs        sr2_lead                  11.57 ns                                      at least 5   met on the schematic  drivers.tt_wcs
+drivers           tt_wcs        switch_sequence           0                                             at most 0    met on the schematic  drivers.tt_wcs
+drivers           tt_wcs        bank_tie_gap              2.193 ns                                      at least 1   met on the schematic  drivers.tt_wcs
+drivers           tt_bcs        sr2_lead                  10.015 ns                                     at least 5   met on the schematic  drivers.tt_bcs
+drivers           tt_bcs        switch_sequence           0                                             at most 0    met on the schematic  drivers.tt_bcs
+drivers           tt_bcs        bank_tie_gap              2.194 ns                                      at least 1   met on the schematic  drivers.tt_bcs
+================  ============  ========================  ============================================  ===========  ====================  =============================
 
-================  ============  ========================  ============================================  ===========  ======================================================================================================================================  =============================
-Bench             Crossing      Row                       Figures                                       Limit        Result                                                                                                                                  Run
-================  ============  ========================  ============================================  ===========  ======================================================================================================================================  =============================
-column_linearity  ss_hot_low    column_linearity          0.0398 mV                                     at most 4    met on the schematic                                                                                                                    column_linearity.ss_hot_low
-column_linearity  ss_hot_low    column_linearity_stretch  0.0398 mV                                     at most 2    met on the schematic                                                                                                                    column_linearity.ss_hot_low
-column_linearity  ff_hot_low    column_linearity          0.0879 mV                                     at most 4    met on the schematic                                                                                                                    column_linearity.ff_hot_low
-column_linearity  ff_hot_low    column_linearity_stretch  0.0879 mV                                     at most 2    met on the schematic                                                                                                                    column_linearity.ff_hot_low
-column_linearity  ff_cold_high  column_linearity          0.0778 mV                                     at most 4    met on the schematic                                                                                                                    column_linearity.ff_cold_high
-column_linearity  ff_cold_high  column_linearity_stretch  0.0778 mV                                     at most 2    met on the schematic                                                                                                                    column_linearity.ff_cold_high
-column_linearity  tt_wcs        column_linearity          0.0486 mV                                     at most 4    met on the schematic                                                                                                                    column_linearity.tt_wcs
-column_linearity  tt_wcs        column_linearity_stretch  0.0486 mV                                     at most 2    met on the schematic                                                                                                                    column_linearity.tt_wcs
-column_linearity  tt_bcs        column_linearity          0.0815 mV                                     at most 4    met on the schematic                                                                                                                    column_linearity.tt_bcs
-column_linearity  tt_bcs        column_linearity_stretch  0.0815 mV                                     at most 2    met on the schematic                                                                                                                    column_linearity.tt_bcs
-settle_column     ss_hot_low    settling_column           0.0054 (c1_units=4), 0.003 (c1_units=16) mV   at most 0.5  met on the schematic                                                                                                                    settle_column.ss_hot_low
-settle_column     ff_hot_low    settling_column           0.0076 (c1_units=4), 0.003 (c1_units=16) mV   at most 0.5  met on the schematic                                                                                                                    settle_column.ff_hot_low
-settle_column     ff_cold_high  settling_column           0.0041 (c1_units=4), 0.0 (c1_units=16) mV     at most 0.5  met on the schematic                                                                                                                    settle_column.ff_cold_high
-settle_column     tt_wcs        settling_column           0.0004 (c1_units=4), 0.001 (c1_units=16) mV   at most 0.5  met on the schematic                                                                                                                    settle_column.tt_wcs
-settle_column     tt_bcs        settling_column           0.0009 (c1_units=4), 0.0 (c1_units=16) mV     at most 0.5  met on the schematic                                                                                                                    settle_column.tt_bcs
-settle_summing    ss_hot_low    settling_summing          0.0896 (c2_units=16), 0.001 (c2_units=64) mV  at most 0.5  met on the schematic                                                                                                                    settle_summing.ss_hot_low
-settle_summing    ff_hot_low    settling_summing          0.0146 (c2_units=16), 0.002 (c2_units=64) mV  at most 0.5  met on the schematic                                                                                                                    settle_summing.ff_hot_low
-settle_summing    ff_cold_high  settling_summing          0.0011 (c2_units=16), 0.001 (c2_units=64) mV  at most 0.5  met on the schematic                                                                                                                    settle_summing.ff_cold_high
-settle_summing    tt_wcs        settling_summing          0.02 (c2_units=16), 0.001 (c2_units=64) mV    at most 0.5  met on the schematic                                                                                                                    settle_summing.tt_wcs
-settle_summing    tt_bcs        settling_summing          0.0038 (c2_units=16), 0.0 (c2_units=64) mV    at most 0.5  met on the schematic                                                                                                                    settle_summing.tt_bcs
-stability         ss_hot_low    stability_column          69.1105 deg                                   at least 60  met on the schematic                                                                                                                    stability.ss_hot_low
-stability         ss_hot_low    stability_summing         76.4567 deg                                   at least 60  met on the schematic                                                                                                                    stability.ss_hot_low
-stability         ff_hot_low    stability_column          69.7331 deg                                   at least 60  met on the schematic                                                                                                                    stability.ff_hot_low
-stability         ff_hot_low    stability_summing         76.2525 deg                                   at least 60  met on the schematic                                                                                                                    stability.ff_hot_low
-stability         ff_cold_high  stability_column          72.3106 deg                                   at least 60  met on the schematic                                                                                                                    stability.ff_cold_high
-stability         ff_cold_high  stability_summing         78.1025 deg                                   at least 60  met on the schematic                                                                                                                    stability.ff_cold_high
-stability         tt_wcs        stability_column          71.8724 deg                                   at least 60  met on the schematic                                                                                                                    stability.tt_wcs
-stability         tt_wcs        stability_summing         77.1212 deg                                   at least 60  met on the schematic                                                                                                                    stability.tt_wcs
-stability         tt_bcs        stability_column          70.3119 deg                                   at least 60  met on the schematic                                                                                                                    stability.tt_bcs
-stability         tt_bcs        stability_summing         76.5854 deg                                   at least 60  met on the schematic                                                                                                                    stability.tt_bcs
-tile              vaps_low      readout_tt                0.4062 mV                                     at most 8    met on the schematic                                                                                                                    tile.vaps_low
-tile              vaps_low      coefficient_error         0.4062 mV                                     at most 8    met on the schematic                                                                                                                    tile.vaps_low
-tile              vaps_low      power                     1.3148 mW                                     at most 2.2  met on the schematic                                                                                                                    tile.vaps_low
-tile              vaps_high     readout_tt                0.4054 mV                                     at most 8    met on the schematic                                                                                                                    tile.vaps_high
-tile              vaps_high     coefficient_error         0.4054 mV                                     at most 8    met on the schematic                                                                                                                    tile.vaps_high
-tile              vaps_high     power                     1.31264 mW                                    at most 2.2  met on the schematic                                                                                                                    tile.vaps_high
-startup           ss_hot_low    startup                   0 %                                           at most 5    met on the schematic                                                                                                                    startup.ss_hot_low
-startup           ff_hot_low    startup                   0 %                                           at most 5    met on the schematic                                                                                                                    startup.ff_hot_low
-startup           ff_cold_high  startup                   0 %                                           at most 5    met on the schematic                                                                                                                    startup.ff_cold_high
-startup           tt_wcs        startup                   0 %                                           at most 5    met on the schematic                                                                                                                    startup.tt_wcs
-startup           tt_bcs        startup                   0 %                                           at most 5    met on the schematic                                                                                                                    startup.tt_bcs
-drivers           ss_hot_low    sr2_lead                  16.928 ns                                     at least 5   met on the schematic                                                                                                                    drivers.ss_hot_low
-drivers           ss_hot_low    switch_sequence           0                                             at most 0    met on the schematic                                                                                                                    drivers.ss_hot_low
-drivers           ss_hot_low    bank_tie_gap              0.384 ns                                      at least 0   met on the schematic                                                                                                                    drivers.ss_hot_low
-drivers           ff_hot_low    sr2_lead                  12.297 ns                                     at least 5   met on the schematic                                                                                                                    drivers.ff_hot_low
-drivers           ff_hot_low    switch_sequence           0                                             at most 0    met on the schematic                                                                                                                    drivers.ff_hot_low
-drivers           ff_hot_low    bank_tie_gap              0.299 ns                                      at least 0   met on the schematic                                                                                                                    drivers.ff_hot_low
-drivers           ff_cold_high  sr2_lead                  7.1 ns                                        at least 5   met on the schematic                                                                                                                    drivers.ff_cold_high
-drivers           ff_cold_high  switch_sequence           0                                             at most 0    met on the schematic                                                                                                                    drivers.ff_cold_high
-drivers           ff_cold_high  bank_tie_gap              0.205 ns                                      at least 0   met on the schematic                                                                                                                    drivers.ff_cold_high
-drivers           tt_wcs        sr2_lead                                                                at least 5   not measured: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully.  drivers.tt_wcs
-drivers           tt_wcs        switch_sequence                                                         at most 0    not measured: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully.  drivers.tt_wcs
-drivers           tt_wcs        bank_tie_gap                                                            at least 0   not measured: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully.  drivers.tt_wcs
-drivers           tt_bcs        sr2_lead                  10.015 ns                                     at least 5   met on the schematic                                                                                                                    drivers.tt_bcs
-drivers           tt_bcs        switch_sequence           0                                             at most 0    met on the schematic                                                                                                                    drivers.tt_bcs
-drivers           tt_bcs        bank_tie_gap              0.274 ns                                      at least 0   met on the schematic                                                                                                                    drivers.tt_bcs
-================  ============  ========================  ============================================  ===========  ======================================================================================================================================  =============================
-
-The runs, with the state of the tree and their times:
+The runs, with the state of the tree and their times (wall and user time with three simulations sharing the machine):
 
 =============================  =============================================================================================================================================  =============================  =====================  ====  ================================
 Run                            Command                                                                                                                                        Tree                           column_amp wire loads  Exit  Times
@@ -164,32 +192,11 @@ startup.ff_hot_low             signoff sim crossings/fourhaar_crossings.toml sta
 startup.ff_cold_high           signoff sim crossings/fourhaar_crossings.toml startup --corner ff_cold_high -j 1 --out build/crossings/startup.ff_cold_high                    d6b9062 with 11 changed files  0                      0     18.727 s wall, 18.879 s user
 startup.tt_wcs                 signoff sim crossings/fourhaar_crossings.toml startup --corner tt_wcs -j 1 --out build/crossings/startup.tt_wcs                                d6b9062 with 11 changed files  0                      0     18.759 s wall, 18.834 s user
 startup.tt_bcs                 signoff sim crossings/fourhaar_crossings.toml startup --corner tt_bcs -j 1 --out build/crossings/startup.tt_bcs                                d6b9062 with 11 changed files  0                      0     18.404 s wall, 18.441 s user
-drivers.ss_hot_low             signoff sim crossings/fourhaar_crossings.toml drivers --corner ss_hot_low -j 1 --out build/crossings/drivers.ss_hot_low                        d6b9062 with 11 changed files  0                      0     232.697 s wall, 232.269 s user
-drivers.ff_hot_low             signoff sim crossings/fourhaar_crossings.toml drivers --corner ff_hot_low -j 1 --out build/crossings/drivers.ff_hot_low                        d6b9062 with 11 changed files  0                      0     192.783 s wall, 192.429 s user
-drivers.ff_cold_high           signoff sim crossings/fourhaar_crossings.toml drivers --corner ff_cold_high -j 1 --out build/crossings/drivers.ff_cold_high                    d6b9062 with 11 changed files  0                      0     289.119 s wall, 277.177 s user
-drivers.tt_wcs                 signoff sim crossings/fourhaar_crossings.toml drivers --corner tt_wcs -j 1 --out build/crossings/drivers.tt_wcs                                d6b9062 with 11 changed files  0                      1     34.161 s wall, 32.012 s user
-drivers.tt_bcs                 signoff sim crossings/fourhaar_crossings.toml drivers --corner tt_bcs -j 1 --out build/crossings/drivers.tt_bcs                                d6b9062 with 11 changed files  0                      0     292.686 s wall, 281.876 s user
+drivers.ss_hot_low             signoff sim crossings/fourhaar_crossings.toml drivers --corner ss_hot_low -j 1 --out build/crossings/drivers.ss_hot_low                        ac389e9 with 0 changed files   0                      0     280.519 s wall, 254.081 s user
+drivers.ff_hot_low             signoff sim crossings/fourhaar_crossings.toml drivers --corner ff_hot_low -j 1 --out build/crossings/drivers.ff_hot_low                        ac389e9 with 0 changed files   0                      0     280.228 s wall, 255.255 s user
+drivers.ff_cold_high           signoff sim crossings/fourhaar_crossings.toml drivers --corner ff_cold_high -j 1 --out build/crossings/drivers.ff_cold_high                    ac389e9 with 0 changed files   0                      0     295.695 s wall, 266.014 s user
+drivers.tt_wcs                 signoff sim crossings/fourhaar_crossings.toml drivers --corner tt_wcs -j 1 --out build/crossings/drivers.tt_wcs                                ac389e9 with 4 changed files   0                      0     252.405 s wall, 251.566 s user
+drivers.tt_bcs                 signoff sim crossings/fourhaar_crossings.toml drivers --corner tt_bcs -j 1 --out build/crossings/drivers.tt_bcs                                ac389e9 with 4 changed files   0                      0     245.444 s wall, 244.531 s user
 =============================  =============================================================================================================================================  =============================  =====================  ====  ================================
 
-The drivers bench at tt_wcs stops before its first time point. Gmin and source stepping fail, as they also do at ss_hot_low and tt_bcs, and the transient operating point then fails with "timestep too small" at ``xctl.x_gain1.qa``, inside the cross-coupled NOR pair of the G1 gain driver. The same deck and cells get through the transient operating point at the other four crossings. With the gain driver's inverters lengthened (a later edit of cells/gain_driver.sch), the same deck finds no operating point at plain tt either, so the fault is a fragile operating point of the bench and not a limit of the design at this crossing. Two changes to a copy of the deck each got through at tt_wcs:
-
-* a ``.nodeset`` of both gain drivers and their level-shifter outputs to the reset state (gain switch open, tie closed), which gave ``sequence_errors = 0``, ``sr2_lead_ns = 11.57`` and ``bank_tie_gap_ns = 1.037`` with the lengthened inverters
-* a 300 ns supply ramp with ``uic``, as in the tile bench, which gave ``sequence_errors = 0`` with the same cells as the failing run. Its edge timing was not reported, because scripts/drivers_check.py takes its levels from the first time point.
-
-The ``.nodeset`` is the smaller change to benches/drivers.sp and keeps every figure of the bench.
-
-At VAPS 30 mV below and above its calibrated level the worst coefficient error was 0.406 mV and 0.405 mV, and the power 1.315 mW and 1.313 mW. The README gives 0.39 mV at the calibrated level (commit e452f07). With VAPS 10 mV below the dark level the followers on the selected rows are no longer cut off, and the coefficient error stayed within 0.001 mV of the run 30 mV above. The largest settling figure was settle_summing at ss_hot_low with C2 = 16 units (0.0896 mV), 5.6 times below its row.
-
-A first pass ran column_linearity and settle_column at every crossing while spice/column_amp.spice still had its 11 estimated wire loads (commit 3361af4 with 17 changed files). Their decks differed from the runs above only by those loads, so the two sets compare directly. Settling moved by 1 uV at most.
-
-============  ============================  ===============================
-Crossing      column_linearity, with loads  column_linearity, without loads
-============  ============================  ===============================
-ss_hot_low    0.0338 mV                     0.0398 mV
-ff_hot_low    0.0755 mV                     0.0879 mV
-ff_cold_high  0.0652 mV                     0.0778 mV
-tt_wcs        0.0522 mV                     0.0486 mV
-tt_bcs        0.0462 mV                     0.0815 mV
-============  ============================  ===============================
-
-The block benches took 16 s to 293 s each with three simulations running on a shared machine. The drivers bench took 193 s to 293 s against its limit of 5 minutes, and an earlier version of its deck timed out at ss_hot_low in two runs, so that limit leaves no margin on a loaded machine. The tile runs took 35 and 34 minutes (34.4 and 33.7 minutes of CPU), about twice the 16 minutes of CPU that the tile deck needs alone, against their limit of 45 minutes.
+A first pass ran column_linearity and settle_column at every crossing while spice/column_amp.spice still had its 11 estimated wire loads. Its column_linearity figures were 0.0338, 0.0755, 0.0652, 0.0522 and 0.0462 mV in the order of the corner table, and settling moved by 1 uV at most. The tile runs at the crossings took 34.4 and 33.7 minutes of CPU on the loaded machine, about twice the 16 minutes that the tile deck needs alone.

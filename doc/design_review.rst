@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the tile was reviewed before any design work by reviewers who had only the specification and the plan. A second reading of the plan raised two more cases (11 and 12), which nothing simulated before them. The table keeps each failing case, its severity, the fix and the bench, row or run that covers it. Figures name their run. "Full run" means the whole ``signoff run signoff/fourhaar.toml`` on commit e452f07, at schematic level.
+The plan of the tile was reviewed before any design work by reviewers who had only the specification and the plan. A second reading of the plan raised two more cases (11 and 12), which nothing simulated before them. A review of the first landed tile raised cases 13 to 15, and the crossed corners raised 16 and 17. The table keeps each failing case, its severity, the fix and the bench, row or run that covers it. Figures name their run. "Full run" means the whole ``signoff run signoff/fourhaar.toml`` on commit e452f07, at schematic level.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,28 @@ The plan of the tile was reviewed before any design work by reviewers who had on
      - serious
      - VALID is high in D with PHI2, and its fall (the PHI2 fall of D) is the sampling edge. SR2 stays open until the next PHI1 rise.
      - Tile bench reads WOUT at VALID's fall. The model's WOUT must read invalid until 400 ns after the hold edge, which is listed with the model in signoff/pending.
+   * - 13
+     - With G1 or G2 open the switched C1 and C2 units sat on a node with no DC path. Junction leakage walks it over idle time until a switch junction clamps and leaks into the summing node, and the block benches ran only because they forced the node with ``.ic``.
+     - serious
+     - A tie switch from each bank node to its stage output, so an idle unit holds no charge. The new leaf gain_driver drives each gain switch and its tie break-before-make. No bench sets ``.ic``.
+     - settle_column at tt without ``.ic``: 0.0005 mV (C1 = 4) and 0 mV (C1 = 16) on the schematic, 0 mV at both on the drawn stage. settle_summing at tt: 0.0103 mV (C2 = 16) and 0.001 mV (C2 = 64). stability at tt: 71.16 and 76.86 degrees. Row bank_tie_gap in the drivers bench, at least 1 ns: 2.19 ns at tt (``signoff sim`` runs named in doc/design_notes.rst).
+   * - 14
+     - CI on a clean clone with three other tile runs on the machine: stability at every corner and settle_summing at ff_hot with C2 = 64 ran past their 5-minute limits.
+     - serious
+     - Every bench timed alone and given ``minutes`` of three times that or more (stability 12, settle_summing 8, drivers 17). The stability deck skips Newton's iteration before each operating point and measures each summing setting once, and settle_summing reads its final value 1.5 us after the hold edge.
+     - Bench times in the README. The CI run of the landing commit.
+   * - 15
+     - settle_summing ran with ``trtol=20``, which loosens the time-step control of the figure it measures.
+     - minor
+     - Compared with the default after the bank repair. The option stays, because the figures agree within 0.01 mV.
+     - settle_summing at tt: 0.0109 mV (C2 = 16) and 0.003 mV (C2 = 64) with both settings. At ff_hot with C2 = 64: 0.006 mV with ``trtol=20`` and 0.005 mV with the default.
+   * - 16
+     - At tt with passives at wcs the drivers bench found no operating point. The cross-coupled NOR pair of a gain driver lost Newton's iteration with the bridges at half VDDD.
+     - minor (bench)
+     - A ``.nodeset`` seeds both gain drivers at the sequencer's reset state.
+     - drivers at all five crossings on commit ac389e9 (``make crossings``): 0 sequence errors, sr2_lead 7.1 ns or more.
+   * - 17
+     - The break-before-make of the first gain driver was only two gate delays: 0.21 ns at ff, -20 C, 3.6 V, where a switch is still partly on at half swing.
+     - minor
+     - The middle inverter of each feedback path has 4 and 8 um channels.
+     - bank_tie_gap at least 1 ns in CI. At the crossings: 1.60 ns (ff, -20 C, 3.6 V) to 3.06 ns (ss, 85 C, 3.0 V).

@@ -51,6 +51,8 @@ for i in range(4):
 a("")
 a("* Column stages, each loop broken at its OTA output by a zero-volt probe")
 a("* A 100 Mohm resistor across C1 gives the column line its DC level while SR1 is open")
+a("* The schematic column network has no wire loads, so the drawn stage's extracted wiring to AC ground")
+a("* is added on the column line (78 fF) and the output (243 fF), from signoff extract of column_amp.")
 for j in range(4):
     a(f"xota{j} vref coln{j} oa{j} ib{j} vdd vss ota")
     a(f"vprobe{j} amp{j} oa{j} dc 0 ac 0")
@@ -58,6 +60,8 @@ for j in range(4):
     a(f"xnet{j} pix0_{j} pix1_{j} pix2_{j} pix3_{j} coln{j} amp{j} sr1 g1 tie1 vdd vss column_network")
     a(f"rdc{j} coln{j} amp{j} 100meg")
     a(f"cw_amp{j} amp{j} vss 30f")
+    a(f"cx_coln{j} coln{j} vss 78f")
+    a(f"cx_amp{j} amp{j} vss 243f")
 a("")
 a("* Summing stage with 1 pF of the next stage on its output")
 a("xota4 vref sumn oa4 ib4 vdd vss ota")
