@@ -49,41 +49,87 @@ where RS(i) and CS(j) are the row and column weights of the coefficient. At the 
 
 A 3T pixel integrates until it is sampled, so the light must end before START (a shutter or pulsed light). START never resets the pixels, so you can read one image several times. VAPS is calibrated on the chip 20 mV above the highest dark level of the tile's pixels, so that a follower whose plate is held at VAPS is cut off. One conversion takes 2 us, in four phases A to D, and the sixteen take 32 us.
 
+## Column stage layout
+
+The column stage is drawn by a short Magic script, layout/column_amp.tcl, which `make layout` turns into build/layout/column_amp.gds. It places the kit's devices through Magic's sg13g2 generators and wires them with plain boxes and vias.
+
+![Column stage layout](doc/column_amp_layout.png)
+
+The four Cpix units, the four fixed C1 units and the twelve switched C1 units form one common-centroid array of 50 fF units (right), with a ring of dummy units. Rows of column-line units alternate with rows of bank units, every unit sits in a hole of a vss mesh, and a vss line runs between each top-plate bus and the next row, so that the column line faces only its own plates and ground. The column buses leave the array on the opposite side from the bank buses. The sixteen compensation units form a plain array (left). The OTA's NMOS and PMOS rows (below) share one routing channel. The input pair is drawn ABBA, the mirror and cascode pairs sit side by side in one orientation, and a p+ ring to vss and an n-well ring to vdd surround the two rows. The column line leaves each switch outward on TopMetal1 and crosses the channel over a metal5 vss shield.
+
+| figure | value | run |
+| --- | --- | --- |
+| area | 25,444 um2 | `signoff run signoff/column_amp.toml` on commit ac389e9 |
+| DRC (kit KLayout deck) | 0 errors | same run |
+| LVS | match, 81 devices and 12 ports | same run |
+| extracted wiring | 784 fF | same layout, `signoff run signoff/column_amp.toml` during the layout work |
+| gain, extracted against schematic | 0.249836 against 0.250007 at tt (-0.07 %), within 0.072 % at ss_cold and ff_hot | `signoff sim signoff/column_amp.toml column_linearity` with and without `--schematic` |
+| offset at Vamp, extracted against schematic | -0.082 against -0.054 mV at tt, within 0.1 mV at ss_cold and ff_hot | same runs |
+
+signoff/column_amp.toml signs off the drawn stage alone (DRC, LVS, extraction, its locked column_linearity row and the planted layout fault, a C1 unit wired to a pixel line, which LVS catches). In signoff/fourhaar.toml column_amp carries its layout, so every bench that instantiates column_amp simulates the extracted netlist. The stability and noise benches build the column stage from its schematic parts, because stability breaks the loop inside the stage and the noise terms are found by device name. Both add the extracted wiring of the drawn stage to AC ground (78 fF on the column line, 243 fF on the output) as loads.
+
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads. None is from an extracted layout or from the model yet, because neither exists. Unless a row says otherwise, the figures come from one whole `signoff run signoff/fourhaar.toml` on commit e452f07 (16 min 50 s on 8 cores, 69 min of CPU), which ended in SIGNOFF OPEN with every transistor row met. The worst corner is named.
+The tile, the summing stage, the pixels, the bias network and the drivers are simulated as schematics with junction areas and estimated wire loads. The column stage is simulated from its extracted layout where the source column says so. Nothing comes from the model yet, because it is not built. Each figure names its run. `signoff sim` runs are of one bench at one corner on commit ac389e9 or its layout and bench successors in this history, and "crossings" means the runs of `make crossings` recorded in doc/design_notes.rst.
 
-| row | figure | limit | worst at | source |
-| --- | --- | --- | --- | --- |
-| readout_tt (tile bench) | 0.39 mV | at most 8 mV | tt | schematic |
-| coefficient_error (tile bench) | 0.73 mV | at most 8 mV | ss_cold (tt 0.39, ff_hot 0.28) | schematic |
-| power (tile bench) | 1.31 mW | at most 2.2 mW | tt | schematic |
-| column_linearity | 0.086 mV | at most 4 mV (stretch 2 mV) | ff_hot | schematic, not yet extracted |
-| settling_column | 0.022 mV | at most 0.5 mV | ff_hot, C1 = 4 units | schematic, not yet extracted |
-| settling_summing | 0.022 mV | at most 0.5 mV | ff_hot, C2 = 16 units | schematic |
-| pixel_gain_sigma | 0.218 % | at most 0.3 % | tt, 30 mismatch samples | schematic |
-| noise (estimate from .noise) | 327 uV rms | at most 800 uV (stretch 400 uV) | ff_hot | schematic |
-| stability_column | 69.0 degrees | at least 60 | ss_cold | schematic |
-| stability_summing | 76.3 degrees | at least 60 | ss_cold | schematic |
-| startup | 0 % | at most 5 % | every corner | schematic |
-| sr2_lead (drivers bench, `signoff sim` at each corner) | 10.0 ns (tt 10.8, ss_cold 12.2) | at least 5 ns | ff_hot | schematic |
-| switch_sequence (drivers bench, same runs) | 0 | 0 | every corner | schematic |
-| model_agreement, sequencer_bench, sequencer_reset, flow_routing, flow_setup, flow_hold | not measured | | | not built yet, listed in signoff/pending |
+| row | figure | limit | corners | source | run |
+| --- | --- | --- | --- | --- | --- |
+| readout_tt, coefficient_error (tile bench) | 0.85 mV at tt | at most 8 mV | tt | extracted column stage | `signoff sim signoff/fourhaar.toml tile --corner tt` |
+| coefficient_error at ss_cold and ff_hot | 0.73 and 0.28 mV | at most 8 mV | ss_cold, ff_hot | schematic, before the bank ties | whole `signoff run` on commit e452f07 |
+| power (tile bench) | 1.31 mW | at most 2.2 mW | tt | extracted column stage | tile run above |
+| column_linearity | 0.0273, 0.0162, 0.0455 mV | at most 4 mV (stretch 2 mV) | tt, ss_cold, ff_hot | extracted | `signoff sim signoff/column_amp.toml column_linearity` |
+| settling_column | 0, 0.0028, 0.0121 mV (worst of C1 = 4 and 16 units) | at most 0.5 mV | tt, ss_cold, ff_hot | extracted | `signoff sim signoff/fourhaar.toml settle_column` |
+| settling_summing | 0.0103, 0.0117, 0.0165 mV (C2 = 16 units, the worse setting) | at most 0.5 mV | tt, ss_cold, ff_hot | schematic | `signoff sim signoff/fourhaar.toml settle_summing` on commit 8cc8603 |
+| pixel_gain_sigma | 0.201 % | at most 0.3 % | tt, 30 mismatch samples | extracted | `signoff sim signoff/fourhaar.toml pixel_gain --corner tt` |
+| noise (estimate from .noise) | 337 uV rms | at most 800 uV (stretch 400 uV) | ff_hot, the worst | schematic with extracted wiring loads | `signoff sim signoff/fourhaar.toml noise --corner ff_hot` |
+| stability_column | 72.2, 69.1, 73.6 degrees | at least 60 | tt, ss_cold, ff_hot | schematic with extracted wiring loads | `signoff sim signoff/fourhaar.toml stability` |
+| stability_summing | 76.9, 76.3, 77.7 degrees | at least 60 | tt, ss_cold, ff_hot | schematic | same runs |
+| startup | 0 % | at most 5 % | every corner | schematic | `signoff sim signoff/fourhaar.toml startup` on commit 8cc8603 |
+| sr2_lead (drivers bench) | 10.8 ns at tt | at least 5 ns | tt, and 7.1 to 16.9 ns at the crossings | schematic | `signoff sim crossings/fourhaar_crossings.toml drivers` on commit ac389e9 |
+| switch_sequence (drivers bench) | 0 | 0 | tt and every crossing | schematic | same runs |
+| bank_tie_gap (drivers bench, project row) | 2.19 ns at tt | at least 1 ns | tt, and 1.60 to 3.06 ns at the crossings | schematic | same runs |
+| offset_column_sigma, offset_summing_sigma, offset_ll_sigma (project rows, recorded) | 4.07, 3.11, 2.94 mV | no limit | tt, 30 mismatch samples | extracted column stage | `signoff sim signoff/fourhaar.toml offset --corner tt` |
+| model_agreement, sequencer_bench, sequencer_reset, flow_routing, flow_setup, flow_hold | not measured | | | not built yet, listed in signoff/pending | |
 
-The tile deck takes 16 min of CPU at tt (`signoff sim signoff/fourhaar.toml tile --corner tt`, 16 min 16 s), so every bench carries a `minutes` limit and the tile's is 45. The image below is the tt tile run of the same sign-off run, with each coefficient beside the equation. The errors are all below 0.4 mV at tt.
+The offsets are the spread of one stage's output with no signal, before any correction. Without mismatch the LL offset at WOUT is -0.43 mV (schematic), inside the 1 mV that the accuracy budget gives the systematic offsets. The test-mode fit will report each coefficient's offset.
+
+The crossed corners (ss, 85 C, 3.0 V; ff, 85 C, 3.0 V; ff, -20 C, 3.6 V; tt with passives at wcs and at bcs) met every row of every block bench, and the tile at tt read every coefficient within 0.406 mV with VAPS 30 mV below and 30 mV above its calibrated level. The tables with every figure and run are in doc/design_notes.rst.
+
+The image below is a tt tile run on commit e452f07, with each coefficient beside the equation.
 
 ![Sixteen coefficients at tt](doc/readout_tt.png)
 
-What is not built yet is listed in signoff/pending: the real-number model, the test mode (TEST is latched and ignored), the self-checking sequencer bench and reset test, the OpenROAD flow of the sequencer, the column amplifier layout, the datasheet and the planted faults. The corners are not closed either, because the crossed corners and VAPS 30 mV off have not been run outside CI.
+What is not built yet is listed in signoff/pending: the real-number model, the test mode (TEST is latched and ignored), the self-checking sequencer bench and reset test, the OpenROAD flow of the sequencer, the datasheet and the circuit and logic faults. The pending list also holds one row that signoff cannot judge as the specification asks (column_linearity on the drawn stage with schematic pixels), with the figure that stands in.
+
+## Bench run times
+
+Each bench's `minutes` is at least three times its time alone. The times are user CPU of one `signoff sim` with `-j 1`, measured while other simulations shared the machine, so they read high.
+
+| bench | runs per corner | time of one run | slowest | minutes |
+| --- | --- | --- | --- | --- |
+| tile | 1 | 39 min 34 s at tt, extracted column stage | tt | 120 |
+| column_linearity | 1 | 33 s at tt | ss_cold, 36 s | 5 |
+| settle_column | 2 (C1 settings) | 9 s and 11 s at tt | ss_cold C1 = 4, 15 s | 5 |
+| settle_summing | 2 (C2 settings) | 50 s and 1 min 39 s at tt | ss_cold C2 = 64, 2 min 35 s | 8 |
+| pixel_gain | 30 samples at tt | 9 to 15 s a sample | tt only | 5 |
+| noise | 1 | 41 s at tt | ss_cold, 1 min 18 s | 5 |
+| stability | 1 | 3 min 54 s at tt | ff_hot, 3 min 57 s | 12 |
+| startup | 1 | 21 s at tt | ss_cold, 30 s | 5 |
+| drivers | 1 | 4 min 47 s at tt | ss_cold, 5 min 27 s | 17 |
+| offset | 30 samples at tt | 10 to 18 s a sample | tt only | 5 |
+| column_amp.toml, whole run | | 1 min 21 s (DRC 24 s) | | |
 
 ## Running
 
-You need ngspice 45 with d_cosim and Icarus Verilog, xschem, IHP SG13G2 under `$PDK_ROOT` (default /opt/pdk), Python 3 with numpy, scipy and matplotlib, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list in signoff/pending.
+You need ngspice 45 with d_cosim and Icarus Verilog, xschem, Magic, Netgen and KLayout, IHP SG13G2 under `$PDK_ROOT` (default /opt/pdk), Python 3 with numpy, scipy and matplotlib, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list in signoff/pending.
 
 | command | what it does |
 | --- | --- |
 | `make readout` | runs the whole tile at tt on its test image, prints the sixteen coefficients beside the equation and writes build/readout.png |
-| `make check` | what CI runs: builds the netlists and the sequencer, runs the Python tests, runs `signoff run signoff/fourhaar.toml` and prints signoff/pending |
-| `make bench-NAME CORNER=tt` | one bench at one corner (NAME is tile, column_linearity, settle_column, settle_summing, pixel_gain, noise, stability, startup or drivers) |
+| `make check` | what CI runs: builds the netlists, the sequencer and the column stage layout, runs the Python tests, runs `signoff run` on signoff/column_amp.toml and signoff/fourhaar.toml and prints signoff/pending |
+| `make layout` | draws the column stage with Magic into build/layout/column_amp.gds |
+| `make layout-png` | redraws doc/column_amp_layout.png from the GDS with KLayout's Python module (`PYTHON_EXE`) |
+| `make crossings` | runs the block benches at the five crossed corners and the tile at VAPS 30 mV off, outside CI, and writes build/crossings/table.rst (about 1 hour on 3 cores) |
+| `make bench-NAME CORNER=tt` | one bench at one corner (NAME is tile, column_linearity, settle_column, settle_summing, pixel_gain, noise, stability, startup, drivers or offset) |
 
 CI runs `bash .ci/run`, which installs the Python packages and calls `make check`.
