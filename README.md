@@ -70,28 +70,29 @@ signoff/column_amp.toml signs off the drawn stage alone (DRC, LVS, extraction, i
 
 ## Results
 
-The tile, the summing stage, the pixels, the bias network and the drivers are simulated as schematics with junction areas and estimated wire loads. The column stage is simulated from its extracted layout where the source column says so. Nothing comes from the model yet, because it is not built. Each figure names its run. `signoff sim` runs are of one bench at one corner on commit ac389e9 or its layout and bench successors in this history, and "crossings" means the runs of `make crossings` recorded in doc/design_notes.rst.
+The tile, the summing stage, the pixels, the bias network and the drivers are simulated as schematics with junction areas and estimated wire loads. The column stage is simulated from its extracted layout where the source column says so. Nothing comes from the model yet, because it is not built. Unless a row names another run, every figure comes from `bash .ci/run` on a clean clone of commit e215214 (44 min 12 s on 8 cores, 197 min of CPU), in which `signoff run` ended in SIGNOFF OPEN on both configurations with every built row met. Figures are given at tt, ss_cold and ff_hot in that order.
 
-| row | figure | limit | corners | source | run |
-| --- | --- | --- | --- | --- | --- |
-| readout_tt, coefficient_error (tile bench) | 0.85 mV at tt | at most 8 mV | tt | extracted column stage | `signoff sim signoff/fourhaar.toml tile --corner tt` |
-| coefficient_error at ss_cold and ff_hot | 0.73 and 0.28 mV | at most 8 mV | ss_cold, ff_hot | schematic, before the bank ties | whole `signoff run` on commit e452f07 |
-| power (tile bench) | 1.31 mW | at most 2.2 mW | tt | extracted column stage | tile run above |
-| column_linearity | 0.0273, 0.0162, 0.0455 mV | at most 4 mV (stretch 2 mV) | tt, ss_cold, ff_hot | extracted | `signoff sim signoff/column_amp.toml column_linearity` |
-| settling_column | 0, 0.0028, 0.0121 mV (worst of C1 = 4 and 16 units) | at most 0.5 mV | tt, ss_cold, ff_hot | extracted | `signoff sim signoff/fourhaar.toml settle_column` |
-| settling_summing | 0.0103, 0.0117, 0.0165 mV (C2 = 16 units, the worse setting) | at most 0.5 mV | tt, ss_cold, ff_hot | schematic | `signoff sim signoff/fourhaar.toml settle_summing` on commit 8cc8603 |
-| pixel_gain_sigma | 0.201 % | at most 0.3 % | tt, 30 mismatch samples | extracted | `signoff sim signoff/fourhaar.toml pixel_gain --corner tt` |
-| noise (estimate from .noise) | 337 uV rms | at most 800 uV (stretch 400 uV) | ff_hot, the worst | schematic with extracted wiring loads | `signoff sim signoff/fourhaar.toml noise --corner ff_hot` |
-| stability_column | 72.2, 69.1, 73.6 degrees | at least 60 | tt, ss_cold, ff_hot | schematic with extracted wiring loads | `signoff sim signoff/fourhaar.toml stability` |
-| stability_summing | 76.9, 76.3, 77.7 degrees | at least 60 | tt, ss_cold, ff_hot | schematic | same runs |
-| startup | 0 % | at most 5 % | every corner | schematic | `signoff sim signoff/fourhaar.toml startup` on commit 8cc8603 |
-| sr2_lead (drivers bench) | 10.8 ns at tt | at least 5 ns | tt, and 7.1 to 16.9 ns at the crossings | schematic | `signoff sim crossings/fourhaar_crossings.toml drivers` on commit ac389e9 |
-| switch_sequence (drivers bench) | 0 | 0 | tt and every crossing | schematic | same runs |
-| bank_tie_gap (drivers bench, project row) | 2.19 ns at tt | at least 1 ns | tt, and 1.60 to 3.06 ns at the crossings | schematic | same runs |
-| offset_column_sigma, offset_summing_sigma, offset_ll_sigma (project rows, recorded) | 4.07, 3.11, 2.94 mV | no limit | tt, 30 mismatch samples | extracted column stage | `signoff sim signoff/fourhaar.toml offset --corner tt` |
-| model_agreement, sequencer_bench, sequencer_reset, flow_routing, flow_setup, flow_hold | not measured | | | not built yet, listed in signoff/pending | |
+| row | figure | limit | source |
+| --- | --- | --- | --- |
+| readout_tt (tile bench) | 0.85 mV | at most 8 mV | extracted column stage |
+| coefficient_error (tile bench) | 0.85, 1.15, 0.50 mV | at most 8 mV | extracted column stage |
+| power (tile bench) | 1.31 mW at tt | at most 2.2 mW | extracted column stage |
+| column_linearity | 0.0273, 0.0162, 0.0455 mV | at most 4 mV (stretch 2 mV) | extracted |
+| settling_column | 0, 0.0028, 0.0121 mV (C1 = 4 units, the worse setting) | at most 0.5 mV | extracted |
+| settling_summing | 0.0103, 0.0115, 0.0164 mV (C2 = 16 units, the worse setting) | at most 0.5 mV | schematic |
+| pixel_gain_sigma | 0.201 % at tt, 30 mismatch samples | at most 0.3 % | extracted |
+| noise (estimate from .noise) | 291, 260, 337 uV rms | at most 800 uV (stretch 400 uV) | schematic with extracted wiring loads |
+| stability_column | 72.2, 69.1, 73.6 degrees | at least 60 | schematic with extracted wiring loads |
+| stability_summing | 76.9, 76.3, 77.7 degrees | at least 60 | schematic |
+| startup | 0, 0, 0 % | at most 5 % | schematic |
+| sr2_lead (drivers bench) | 10.8, 12.2, 10.0 ns | at least 5 ns | schematic |
+| switch_sequence (drivers bench) | 0, 0, 0 | 0 | schematic |
+| bank_tie_gap (drivers bench, project row) | 2.19, 2.28, 2.21 ns | at least 1 ns | schematic |
+| offset_column_sigma, offset_summing_sigma, offset_ll_sigma (project rows, recorded) | 4.07, 3.11, 2.94 mV at tt, 30 mismatch samples | no limit | extracted column stage |
+| column_linearity on column_amp.toml | 0.0273, 0.0162, 0.0455 mV | at most 4 mV | extracted, held open by a 'tool:' row (below) |
+| model_agreement, sequencer_bench, sequencer_reset, flow_routing, flow_setup, flow_hold | not measured | | not built yet, listed in signoff/pending |
 
-The offsets are the spread of one stage's output with no signal, before any correction. Without mismatch the LL offset at WOUT is -0.43 mV (schematic), inside the 1 mV that the accuracy budget gives the systematic offsets. The test-mode fit will report each coefficient's offset.
+The offsets are the spread of one stage's output with no signal, before any correction. Without mismatch the LL offset at WOUT is -0.43 mV (schematic, `signoff sim offset` before the layout landed), inside the 1 mV that the accuracy budget gives the systematic offsets. The test-mode fit will report each coefficient's offset.
 
 The crossed corners (ss, 85 C, 3.0 V; ff, 85 C, 3.0 V; ff, -20 C, 3.6 V; tt with passives at wcs and at bcs) met every row of every block bench, and the tile at tt read every coefficient within 0.406 mV with VAPS 30 mV below and 30 mV above its calibrated level. The tables with every figure and run are in doc/design_notes.rst.
 
@@ -107,7 +108,7 @@ Each bench's `minutes` is at least three times its time alone. The times are use
 
 | bench | runs per corner | time of one run | slowest | minutes |
 | --- | --- | --- | --- | --- |
-| tile | 1 | 39 min 34 s at tt, extracted column stage | tt | 120 |
+| tile | 1 | 39 min 34 s at tt, extracted column stage (`signoff sim tile --corner tt`) | tt | 120 |
 | column_linearity | 1 | 33 s at tt | ss_cold, 36 s | 5 |
 | settle_column | 2 (C1 settings) | 9 s and 11 s at tt | ss_cold C1 = 4, 15 s | 5 |
 | settle_summing | 2 (C2 settings) | 50 s and 1 min 39 s at tt | ss_cold C2 = 64, 2 min 35 s | 8 |
@@ -118,6 +119,8 @@ Each bench's `minutes` is at least three times its time alone. The times are use
 | drivers | 1 | 4 min 47 s at tt | ss_cold, 5 min 27 s | 17 |
 | offset | 30 samples at tt | 10 to 18 s a sample | tt only | 5 |
 | column_amp.toml, whole run | | 1 min 21 s (DRC 24 s) | | |
+
+The whole CI run took 44 min on 8 cores, of which the three tile runs in parallel took about 43 min.
 
 ## Running
 
