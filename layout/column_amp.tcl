@@ -164,6 +164,18 @@ proc add_pin {net x} {
     }
 }
 
+# Run a contact column down or up to its net's channel track, stepping sideways first if asked
+proc to_track {metal level net x y {step 0}} {
+    global track_y
+    if {$step > 0} {
+        hwire $metal $y [expr {$x - 0.1}] [expr {$x + $step + 0.1}] 0.2
+        set x [expr {$x + $step}]
+    }
+    vwire $metal $x $y $track_y($net)
+    via $level $x $track_y($net)
+    add_pin $net $x
+}
+
 # The column line leaves each row straight outward, below the NMOS ring or above the
 # PMOS ring, where it is drawn once the rows are placed
 proc tap_coln {x y side} {
@@ -191,7 +203,6 @@ proc spread {dev nets x} {
 
 # Wire an NMOS up to the channel on metal2
 proc wire_nmos {dev nets gate_net} {
-    global track_y
     foreach x [dict get $dev stripes] net $nets {
         set mid [dict get $dev diff_mid]
         if {$net eq "coln"} {
@@ -207,14 +218,7 @@ proc wire_nmos {dev nets gate_net} {
             rect m1 [expr {$x - 0.13 * $side}] [expr {$mid - 0.105}] [expr {$x + 0.5 * $side}] [expr {$mid + 0.105}]
         }
         if {[dict get $dev pass]} { via 1 $x $mid }
-        set step [spread $dev $nets $x]
-        if {$step > 0} {
-            hwire m2 $mid [expr {$x - 0.1}] [expr {$x + $step + 0.1}] 0.2
-            set x [expr {$x + $step}]
-        }
-        vwire m2 $x $mid $track_y($net)
-        via 2 $x $track_y($net)
-        add_pin $net $x
+        to_track m2 2 $net $x $mid [spread $dev $nets $x]
     }
     set x0 [lindex [dict get $dev stripes] 0]
     set xg [expr {$x0 - 0.65}]
@@ -224,9 +228,7 @@ proc wire_nmos {dev nets gate_net} {
         tap_coln $xg $bar n
         return
     }
-    vwire m2 $xg $bar $track_y($gate_net)
-    via 2 $xg $track_y($gate_net)
-    add_pin $gate_net $xg
+    to_track m2 2 $gate_net $xg $bar
 }
 
 # Wire a PMOS down to the channel on metal4
@@ -246,25 +248,16 @@ proc wire_pmos {dev nets gate_net} {
         } else {
             via {2 3} $x $mid
         }
-        set step [spread $dev $nets $x]
-        if {$step > 0} {
-            hwire m4 $mid [expr {$x - 0.1}] [expr {$x + $step + 0.1}] 0.2
-            set x [expr {$x + $step}]
-        }
-        vwire m4 $x $mid $track_y($net)
-        via 3 $x $track_y($net)
-        add_pin $net $x
+        to_track m4 3 $net $x $mid [spread $dev $nets $x]
     }
     set x0 [lindex [dict get $dev stripes] 0]
     set xg [expr {$x0 - 0.65}]
     set bar [lift_gate $dev -0.5]
     via {1 2 3} $xg $bar
-    vwire m4 $xg $bar $track_y($gate_net)
+    to_track m4 3 $gate_net $xg $bar
     if {[lindex $nets 0] eq "coln"} {
         vwire m4 $xg $bar [expr {[dict get $dev diff_mid] + 1.2 + $::gate_trim}]
     }
-    via 3 $xg $track_y($gate_net)
-    add_pin $gate_net $xg
 }
 
 # Place the OTA rows
