@@ -9,14 +9,22 @@ CORNER ?= tt
 PYTHON ?= python3
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := pixel ota transmission_gate level_shifter delay_cell bias_network drain_select gain_driver
+LEAVES := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+# Build what the configurations and netlists read from build/. A drawn block or leaf that a
+# configuration names is built before any bench runs, and one with no source stops make.
+BUILT := $(sort $(shell grep -rhoE 'build/(netlist|layout|rtl)/[A-Za-z0-9_]+[.](spice|gds|vvp)' \
+  signoff records crossings spice))
 BENCHES := tile column_linearity settle_column settle_summing pixel_gain noise stability startup drivers offset \
   summing_gain model sequencer
 
-.PHONY: all netlists rtl readout check test signoff pending clean $(BENCHES:%=bench-%)
+.PHONY: all built netlists rtl readout check test signoff pending clean $(BENCHES:%=bench-%)
 
-all: netlists rtl
+all: netlists rtl layout
+
+built: $(BUILT)
 
 netlists: $(NETLISTS)
 
@@ -31,7 +39,7 @@ build/netlist/%.spice: cells/%.sch
 benches/stability.sp: tools/stability_deck.py
 	$(PYTHON) $<
 
-$(BENCHES:%=bench-%): bench-%: netlists rtl layout
+$(BENCHES:%=bench-%): bench-%: built
 	signoff sim $(CONFIG) $* --corner $(CORNER) $(if $(GROUP),--at pattern_group=$(GROUP))
 
 # Records too long for CI, from the model and from the transistors
@@ -40,13 +48,13 @@ RECORDS := records/fourhaar_records.toml
 .PHONY: sweep read-twice
 
 # Fit the model over a VTEST sweep of every coefficient at tt, from block runs at tt
-sweep: netlists rtl layout
+sweep: built
 	signoff sim $(RECORDS) sweep --corner tt -j 1 --out build/sweep
 	@cat build/sweep/spec/sweep/tt/vtest_fit.rst
 	@echo "plot: build/sweep/spec/sweep/tt/vtest_fit.png"
 
 # Read one image twice on the transistors at tt, with no pixel reset between the reads
-read-twice: netlists rtl layout
+read-twice: built
 	signoff sim $(RECORDS) read_twice --corner tt -j 1 --out build/read_twice
 
 # Read the test image at tt and plot the coefficients. Conversions before the tile
@@ -54,11 +62,11 @@ read-twice: netlists rtl layout
 TILE_WAVES := build/signoff/fourhaar.sim.tile/spec/tile/tt/tile.dat
 READOUT_FROM := 9.1e-6
 
-readout: netlists rtl
+readout: built
 	signoff sim $(CONFIG) tile --corner tt
 	$(PYTHON) scripts/tile_readout.py $(TILE_WAVES) --from $(READOUT_FROM) --table
 	$(PYTHON) scripts/plot_readout.py $(TILE_WAVES) build/readout.png --from $(READOUT_FROM) \
-	  --title "tile at tt, schematic"
+	  --title "tile at tt, extracted column stages"
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -66,13 +74,13 @@ test:
 # Run every configuration in signoff/, and fail after all have run if any failed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists rtl layout
+signoff: built
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@cat signoff/pending
 
-check: netlists rtl layout test signoff pending
+check: netlists rtl layout built test signoff pending
 
 clean:
 	rm -rf build
@@ -83,15 +91,15 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout layout-png
 
-layout: build/layout/column_amp.gds
+layout: $(LAYOUTS)
 
 # Magic exits 0 even when the script stops early, so the GDS is removed first and checked after
-build/layout/column_amp.gds: layout/column_amp.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
-	@test -s $@ || { tail -20 $(@D)/magic.log; echo "magic wrote no $@"; exit 1; }
-	@grep '^column_amp:' $(@D)/magic.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/$*.log; echo "magic wrote no $@"; exit 1; }
+	@grep '^$*:' $(@D)/$*.log
 
 layout-png: build/layout/column_amp.gds
 	$(PYTHON_EXE) tools/layout_png.py $< doc/column_amp_layout.png
@@ -119,7 +127,7 @@ CROSSING_LOGS := $(foreach bench,$(COLUMN_BENCHES),$(CROSSING_CORNERS:%=$(CROSSI
 
 .PHONY: crossings crossing-runs
 
-crossings: netlists rtl
+crossings: built
 	$(MAKE) -j3 crossing-runs
 	$(PYTHON) scripts/crossings_table.py $(CROSSING_LOGS) > $(CROSSINGS_DIR)/table.rst
 	@cat $(CROSSINGS_DIR)/table.rst
