@@ -68,11 +68,25 @@ The four Cpix units, the four fixed C1 units and the twelve switched C1 units fo
 
 signoff/column_amp.toml signs off the drawn stage alone (DRC, LVS, extraction, its locked column_linearity row and the planted layout fault, a C1 unit wired to a pixel line, which LVS catches). In signoff/fourhaar.toml column_amp carries its layout, so every bench that instantiates column_amp simulates the extracted netlist. The stability and noise benches build the column stage from its schematic parts, because stability breaks the loop inside the stage and the noise terms are found by device name. Both add the extracted wiring of the drawn stage to AC ground (78 fF on the column line, 243 fF on the output) as loads.
 
+### Linearity of the drawn stage
+
+The locked column_linearity row of signoff/column_amp.toml runs benches/column_linearity_drawn.sp, which holds the extracted column stage and kit devices only. Each plate is driven by a PWL source through a resistor equal to the pixel follower's output impedance, with the timing of fourhaar's benches/column_linearity.sp: the plate follows its pixel in A and returns to VAPS in B to D, and the pixel is reset in C and D, so the nine conversions swing 0 to 0.8 V below the dark level, with VAPS 20 mV above it. The OTA's ib input takes 10 uA from a current source. The output drives one summing-stage input, four 50 fF units behind CSA and CSB switches written with the kit's devices at the sizes and junction areas of transmission_gate, because that cell has no layout. scripts/column_linearity.py reads the waveforms as before.
+
+The pixel figures differ by corner, and the deck picks them by the corner's supply. `signoff sim records/pixel_drive.toml pixel_drive --corner C` runs benches/pixel_drive.sp, one schematic pixel with the bias network and an OTA on ib0, and prints the follower impedance at nine plate levels 0.1 V apart and the OTA's bias current. The dark levels are those printed by `signoff sim signoff/fourhaar.toml column_linearity --corner C`.
+
+| corner | follower impedance, mid swing (range) | OTA bias | dark level | INL, drawn bench | INL, schematic pixels |
+| --- | --- | --- | --- | --- | --- |
+| tt | 84.34 kohm (82.97 to 86.21) | 10.000 uA | 1.4498 V | 0.0339 mV | 0.0273 mV |
+| ss_cold | 72.75 kohm (71.45 to 74.65) | 10.000 uA | 1.3648 V | 0.0184 mV | 0.0162 mV |
+| ff_hot | 98.52 kohm (97.10 to 100.33) | 10.000 uA | 1.5462 V | 0.0461 mV | 0.0455 mV |
+
+The drawn-bench figures come from `signoff run signoff/column_amp.toml` on commit b6aa2dd, which ended in SIGNOFF PASS with the planted fault caught by LVS. The schematic-pixel figures and the dark levels are from fourhaar's column_linearity bench on commit beb4eff, the parent of b6aa2dd, which changes neither that bench nor its cells. In B to D the row switch holds the real plate through about 0.75 kohm (745 ohm at tt). The figure hardly depends on the resistor: ngspice on the tt run deck with 745 ohm and with 200 kohm gave 0.0335 and 0.0325 mV.
+
 ## Results
 
 The datasheet, doc/datasheet.rst, has every row of the specification with its figure at each corner, its source (model, schematic or extracted layout) and its run, the test-mode timing and fit, the crossed corners and the plots.
 
-In `bash .ci/run` on a clean clone of commit ae3fa77 with an empty HOME (80 min 12 s on 8 cores, 549 min of CPU), `signoff run` ended in SIGNOFF PASS on signoff/fourhaar.toml, with every row met and all six planted faults caught, and in SIGNOFF OPEN on signoff/column_amp.toml. The only open item is that configuration's column_linearity row, which signoff cannot judge as the specification asks (the drawn stage with schematic pixels). It stays in signoff/pending as a 'tool:' row, and its extracted item stands in at 0.0273, 0.0162 and 0.0455 mV (tt, ss_cold, ff_hot).
+In `bash .ci/run` on a clean clone of commit ae3fa77 with an empty HOME (80 min 12 s on 8 cores, 549 min of CPU), `signoff run` ended in SIGNOFF PASS on signoff/fourhaar.toml, with every row met and all six planted faults caught, and in SIGNOFF OPEN on signoff/column_amp.toml, whose column_linearity row then held schematic pixels that signoff could not judge. That row now has a bench of its own (see Linearity of the drawn stage), and `signoff run signoff/column_amp.toml` ends in SIGNOFF PASS with nothing pending.
 
 | row | tt, ss_cold, ff_hot | limit |
 | --- | --- | --- |
@@ -96,6 +110,7 @@ Each bench's `minutes` is at least three times its time alone. The times are use
 | tile | 1 | 39 min 34 s at tt, extracted column stage (`signoff sim tile --corner tt`) | tt | 120 |
 | model | 4 (pattern groups) | 22 min 39 s at ss_cold group 1 and 22 min 53 s at ff_hot group 2 (commit ac08261); the tile part of group 0 at tt took 23 min 55 s | tt | 100 |
 | column_linearity | 1 | 33 s at tt | ss_cold, 36 s | 5 |
+| column_linearity in column_amp.toml | 1 | 14 s at tt (`signoff sim signoff/column_amp.toml column_linearity --corner tt`) | ss_cold, 16 s | 2 |
 | settle_column | 2 (C1 settings) | 9 s and 11 s at tt | ss_cold C1 = 4, 15 s | 5 |
 | settle_summing | 2 (C2 settings) | 50 s and 1 min 39 s at tt | ss_cold C2 = 64, 2 min 35 s | 8 |
 | summing_gain | 1 | 2 min 9 s at tt | | 8 |
@@ -107,7 +122,7 @@ Each bench's `minutes` is at least three times its time alone. The times are use
 | offset | 30 samples at tt | 10 to 18 s a sample | tt only | 5 |
 | sequencer | 1 (no corner) | 5.8 s | | 1 |
 | flow | 1 (no corner) | 3 min 42 s wall, 4 min 33 s of CPU on 2 cores | | 20 |
-| column_amp.toml, whole run | | 1 min 21 s (DRC 24 s) | | |
+| column_amp.toml, whole run | | 30 s wall, 1 min 11 s of CPU (DRC 17 s) | | |
 
 The whole CI run takes about 80 minutes on 8 cores, far over the 30 minutes it aims at. The three tile runs take about 40 minutes each and the twelve model runs about 23 minutes each, together about 400 of the 549 CPU minutes. The locked model_agreement row asks for all twelve, each a 27 us transistor run of the tile in test mode, and this machine takes about 0.9 minute of CPU per simulated microsecond of the tile. The planted faults rerun their benches at each corner one after another (11 minutes, mostly the drivers bench).
 
