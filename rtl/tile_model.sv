@@ -31,6 +31,10 @@ module tile_model (
   // Settling time of the summing stage after its last switch edge
   parameter real SETTLE_TIME = 400.0;
 
+  // Reset transfer tables: plates on their followers with every row reset, then plates held at
+  // VAPS with four, two and one rows reset at once
+  localparam int RESET_TABLES = 4;
+
   // Block parameters
   real ratio_column_4, ratio_column_16, ratio_summing_16, ratio_summing_64;
   real a0_column, a0_summing;
@@ -39,8 +43,7 @@ module tile_model (
   real injection_summing_16_v, injection_summing_64_v;
   int  reset_points;
   real reset_drain_v [0:15];
-  real reset_vint_v  [0:15];
-  real reset_vint_held_v [0:15];
+  real reset_vint_v  [0:RESET_TABLES-1][0:15];
   event recompute;
 
   // Sequencer
@@ -80,6 +83,15 @@ module tile_model (
     return (number >= 0 && number < 16) ? number : -1;
   endfunction
 
+  function automatic string table_stem(input int table_number);
+    case (table_number)
+      0:       return "reset_vint_v_";
+      1:       return "reset_vint_held_rows4_v_";
+      2:       return "reset_vint_held_rows2_v_";
+      default: return "reset_vint_held_rows1_v_";
+    endcase
+  endfunction
+
   function automatic string scalar_name(input int slot);
     case (slot)
       0:  return "ratio_column_4";
@@ -99,18 +111,18 @@ module tile_model (
   endfunction
 
   task automatic read_parameters(input string path);
-    int          file, line_number, split, slot, point;
+    int          file, line_number, split, slot, point, table_number;
     string       line, name, value, rest, missing;
     real         number;
     logic [12:0] given;
-    logic [15:0] drain_given, vint_given, held_given;
+    logic [15:0] drain_given;
+    logic [15:0] vint_given [0:RESET_TABLES-1];
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "tile_model: cannot open parameter file %s", path);
     given       = '0;
     drain_given = '0;
-    vint_given  = '0;
-    held_given  = '0;
+    for (int t = 0; t < RESET_TABLES; t++) vint_given[t] = '0;
     line_number = 0;
 
     while ($fgets(line, file)) begin
@@ -164,18 +176,15 @@ module tile_model (
         reset_drain_v[point] = number;
         continue;
       end
-      point = point_number(name, "reset_vint_v_");
-      if (point >= 0) begin
-        if (vint_given[point]) $fatal(1, "tile_model: %s:%0d: %s is set twice", path, line_number, name);
-        vint_given[point]   = 1'b1;
-        reset_vint_v[point] = number;
-        continue;
-      end
-      point = point_number(name, "reset_vint_held_v_");
-      if (point >= 0) begin
-        if (held_given[point]) $fatal(1, "tile_model: %s:%0d: %s is set twice", path, line_number, name);
-        held_given[point]        = 1'b1;
-        reset_vint_held_v[point] = number;
+      table_number = -1;
+      for (int t = 0; t < RESET_TABLES; t++)
+        if (point_number(name, table_stem(t)) >= 0) table_number = t;
+      if (table_number >= 0) begin
+        point = point_number(name, table_stem(table_number));
+        if (vint_given[table_number][point])
+          $fatal(1, "tile_model: %s:%0d: %s is set twice", path, line_number, name);
+        vint_given[table_number][point]   = 1'b1;
+        reset_vint_v[table_number][point] = number;
         continue;
       end
       $fatal(1, "tile_model: %s:%0d: unknown parameter %s", path, line_number, name);
@@ -192,10 +201,17 @@ module tile_model (
     if (reset_points < 2 || reset_points > 16)
       $fatal(1, "tile_model: %s: reset_points = %0d is outside 2..16", path, reset_points);
     for (int n = 0; n < 16; n++) begin
-      if (n < reset_points && !(drain_given[n] && vint_given[n] && held_given[n]))
-        $fatal(1, "tile_model: %s: reset point %0d lacks its drain, Vint or held Vint", path, n);
-      if (n >= reset_points && (drain_given[n] || vint_given[n] || held_given[n]))
+      if (n < reset_points && !drain_given[n])
+        $fatal(1, "tile_model: %s: reset point %0d lacks its drain level", path, n);
+      if (n >= reset_points && drain_given[n])
         $fatal(1, "tile_model: %s: reset point %0d lies beyond reset_points = %0d", path, n, reset_points);
+      for (int t = 0; t < RESET_TABLES; t++) begin
+        if (n < reset_points && !vint_given[t][n])
+          $fatal(1, "tile_model: %s: %s%0d is missing", path, table_stem(t), n);
+        if (n >= reset_points && vint_given[t][n])
+          $fatal(1, "tile_model: %s: %s%0d lies beyond reset_points = %0d", path, table_stem(t), n,
+                 reset_points);
+      end
       if (n > 0 && n < reset_points && reset_drain_v[n] <= reset_drain_v[n-1])
         $fatal(1, "tile_model: %s: reset_drain_v_%0d does not rise", path, n);
     end
@@ -218,11 +234,11 @@ module tile_model (
     injection_summing_64_v = 0.0;
     reset_points           = 2;
     reset_drain_v[0]       = 0.0;
-    reset_vint_v[0]        = -0.8;
     reset_drain_v[1]       = 3.6;
-    reset_vint_v[1]        = 2.8;
-    reset_vint_held_v[0]   = -0.8;
-    reset_vint_held_v[1]   = 2.8;
+    for (int t = 0; t < RESET_TABLES; t++) begin
+      reset_vint_v[t][0] = -0.8;
+      reset_vint_v[t][1] = 2.8;
+    end
     if ($value$plusargs("params=%s", path)) read_parameters(path);
     if (ratio_column_4 <= 0.0 || ratio_column_16 <= 0.0 || ratio_summing_16 <= 0.0
         || ratio_summing_64 <= 0.0 || a0_column <= 0.0 || a0_summing <= 0.0)
@@ -231,19 +247,24 @@ module tile_model (
   end
 
   // Pixel reset transfer. A reset that ends with the plate held at VAPS leaves a little less
-  // charge on the follower's gate than one that ends with the plate on the follower.
-  function automatic real reset_transfer(input real drain, input logic held);
-    int n;
+  // charge on the follower's gate than one that ends with the plate on the follower. The reset
+  // switches that open together kick their shared drains, so the level also depends on how many
+  // rows are reset at once.
+  function automatic real reset_transfer(input real drain, input logic held, input int rows);
+    int n, table_number;
+    if (held !== 1'b1 && rows == 4) table_number = 0;
+    else if (held === 1'b1 && rows == 4) table_number = 1;
+    else if (held === 1'b1 && rows == 2) table_number = 2;
+    else if (held === 1'b1 && rows == 1) table_number = 3;
+    else $fatal(1, "tile_model: no reset transfer for %0d rows reset at once with the plates %s", rows,
+                held === 1'b1 ? "held" : "on their followers");
     if (drain < reset_drain_v[0] || drain > reset_drain_v[reset_points-1])
       $fatal(1, "tile_model: drain level %.4f V lies outside the reset transfer (%.4f to %.4f V)",
              drain, reset_drain_v[0], reset_drain_v[reset_points-1]);
     n = 0;
     while (n < reset_points - 2 && drain > reset_drain_v[n+1]) n++;
-    if (held === 1'b1)
-      return reset_vint_held_v[n] + (drain - reset_drain_v[n])
-             * (reset_vint_held_v[n+1] - reset_vint_held_v[n]) / (reset_drain_v[n+1] - reset_drain_v[n]);
-    return reset_vint_v[n] + (drain - reset_drain_v[n])
-           * (reset_vint_v[n+1] - reset_vint_v[n]) / (reset_drain_v[n+1] - reset_drain_v[n]);
+    return reset_vint_v[table_number][n] + (drain - reset_drain_v[n])
+           * (reset_vint_v[table_number][n+1] - reset_vint_v[table_number][n]) / (reset_drain_v[n+1] - reset_drain_v[n]);
   endfunction
 
   // Closed-loop charge gain of a stage with four inputs
@@ -282,7 +303,7 @@ module tile_model (
   always @(posedge rst_n)
     if (!powered) begin
       powered = 1'b1;
-      for (int k = 0; k < 16; k++) reset_level[k] = reset_transfer(vrst, 1'b1);
+      for (int k = 0; k < 16; k++) reset_level[k] = reset_transfer(vrst, 1'b1, 4);
       -> recompute;
     end
 
@@ -306,7 +327,8 @@ module tile_model (
       for (int j = 0; j < 4; j++) begin
         int k;
         k = 4 * i + j;
-        if (rst[i] === 1'b1) reset_level[k] = reset_transfer(dsel[j] === 1'b1 ? vtest : vrst, rs[i]);
+        if (rst[i] === 1'b1)
+          reset_level[k] = reset_transfer(dsel[j] === 1'b1 ? vtest : vrst, rs[i], $countones(rst));
         vint[k]  = rst[i] === 1'b1 ? reset_level[k] : reset_level[k] - light[k];
         plate[k] = rs[i] === 1'b1 ? vaps : vint[k];
       end

@@ -195,15 +195,21 @@ def ratio_from_gain(gain, a0):
     return gain * (1.0 + 1.0 / a0) / (1.0 - 4.0 * gain / a0)
 
 
+# Reset transfer tables of the pixel run: plates on their followers with every row reset, and
+# plates held at VAPS with four, two and one rows reset at once
+RESET_TABLES = ["reset_vint_v", "reset_vint_held_rows4_v", "reset_vint_held_rows2_v", "reset_vint_held_rows1_v"]
+
+
 def reset_table(figures):
-    """Reset transfer points (drain level, Vint with the plate on its follower, Vint with it held)."""
+    """Vint at each drain level of RESET_LEVELS, for each of the RESET_TABLES."""
     count = len(RESET_LEVELS)
-    follower = need(figures, [f"reset_vint_v_{k}" for k in range(count)], "the pixel run")
-    held = need(figures, [f"reset_vint_held_v_{k}" for k in range(count)], "the pixel run")
-    for values in (follower, held):
+    tables = {}
+    for name in RESET_TABLES:
+        values = need(figures, [f"{name}_{k}" for k in range(count)], "the pixel run")
         if any(later <= earlier for earlier, later in zip(values, values[1:])):
-            raise BenchError("the pixel's reset transfer does not rise with the drain level")
-    return list(zip(RESET_LEVELS, follower, held))
+            raise BenchError(f"the pixel's reset transfer {name} does not rise with the drain level")
+        tables[name] = values
+    return tables
 
 
 def stage_parameters(figures, stage, drive, settings, sign):
@@ -247,11 +253,12 @@ def model_parameters(pixel, column, summing, ota):
         parameters[f"ratio_summing_{units}"] = ratio_from_gain(summing.pop(f"gain_summing_{units}"), a0_summing)
     parameters.update(column)
     parameters.update(summing)
-    parameters["reset_points"] = len(pixel)
-    for k, (drain, vint, vint_held) in enumerate(pixel):
+    parameters["reset_points"] = len(RESET_LEVELS)
+    for k, drain in enumerate(RESET_LEVELS):
         parameters[f"reset_drain_v_{k}"] = drain
-        parameters[f"reset_vint_v_{k}"] = vint
-        parameters[f"reset_vint_held_v_{k}"] = vint_held
+    for name in RESET_TABLES:
+        for k, vint in enumerate(pixel[name]):
+            parameters[f"{name}_{k}"] = vint
     return parameters
 
 

@@ -23,7 +23,7 @@ def characterise(folder):
     """
     write_deck(folder, "pixel_dark", "pixel.sp", dict(vaps_set=FIRST_VAPS, **model_bench.reset_levels()))
     table = model_bench.reset_table(run_spice(folder, "pixel_dark"))
-    dark = {drain: vint for drain, vint, _ in table}[model_bench.VRST]
+    dark = table["reset_vint_v"][model_bench.RESET_LEVELS.index(model_bench.VRST)]
     vaps = dark + 0.02
     return model_bench.characterise(folder, vaps), vaps
 

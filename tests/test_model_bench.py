@@ -163,21 +163,73 @@ def test_summing_parameters_known_answers():
     assert parameters["offset_summing_v"] == pytest.approx(0.0002)
 
 
-def test_reset_table_must_rise():
-    print("checking the pixel's reset transfer")
-    figures = {}
-    for k, level in enumerate(model_bench.RESET_LEVELS):
-        figures[f"reset_vint_v_{k}"] = 0.5 + 0.9 * (level - 1.4)
-        figures[f"reset_vint_held_v_{k}"] = 0.499 + 0.9 * (level - 1.4)
-    table = model_bench.reset_table(figures)
-    assert table[0] == (1.40, pytest.approx(0.5), pytest.approx(0.499))
-    figures["reset_vint_held_v_3"] = 0.0
-    with pytest.raises(model_bench.BenchError, match="does not rise"):
+# Reset tables with known slopes: plates on their followers at Vint = drain - 0.84, and held
+# plates lower by SLOPES[table] * (drain - 1.4)
+SLOPES = {"reset_vint_v": 0.0, "reset_vint_held_rows4_v": 0.001, "reset_vint_held_rows2_v": 0.004,
+          "reset_vint_held_rows1_v": 0.010}
+
+
+def reset_figures():
+    return {f"{name}_{k}": level - 0.84 - slope * (level - 1.4)
+            for name, slope in SLOPES.items() for k, level in enumerate(model_bench.RESET_LEVELS)}
+
+
+def test_reset_table_known_answers():
+    print("reading the four reset transfer tables of the pixel run")
+    tables = model_bench.reset_table(reset_figures())
+    assert sorted(tables) == sorted(model_bench.RESET_TABLES)
+    assert tables["reset_vint_v"][0] == pytest.approx(0.56)
+    assert tables["reset_vint_held_rows2_v"][6] == pytest.approx(2.3 - 0.84 - 0.004 * 0.9)
+    assert tables["reset_vint_held_rows1_v"][6] == pytest.approx(2.3 - 0.84 - 0.010 * 0.9)
+
+
+@pytest.mark.parametrize("name", model_bench.RESET_TABLES)
+def test_reset_table_must_rise_and_be_complete(name):
+    print(f"failing on a garbled or missing point of {name}")
+    figures = reset_figures()
+    figures[f"{name}_3"] = 0.0
+    with pytest.raises(model_bench.BenchError, match=f"{name} does not rise"):
         model_bench.reset_table(figures)
-    figures["reset_vint_held_v_3"] = 0.499 + 0.9 * (model_bench.RESET_LEVELS[3] - 1.4)
-    del figures["reset_vint_v_7"]
-    with pytest.raises(model_bench.BenchError, match="reset_vint_v_7"):
+    figures = reset_figures()
+    del figures[f"{name}_7"]
+    with pytest.raises(model_bench.BenchError, match=f"{name}_7"):
         model_bench.reset_table(figures)
+
+
+def ideal_parameters():
+    """Parameters of ideal stages at the highest gain, with the reset tables of reset_figures."""
+    column = {"offset_column_v": 0.0, "injection_column_4_v": 0.0, "injection_column_16_v": 0.0,
+              "gain_column_4": 0.25, "gain_column_16": 0.0625}
+    summing = {"offset_summing_v": 0.0, "injection_summing_16_v": 0.0, "injection_summing_64_v": 0.0,
+               "gain_summing_16": 0.25, "gain_summing_64": 0.0625}
+    ota = {"a0_column": 1e12, "a0_summing": 1e12}
+    return model_bench.model_parameters(model_bench.reset_table(reset_figures()), column, summing, ota)
+
+
+def test_model_takes_the_table_of_the_rows_reset_at_once(tmp_path):
+    print("running the model on patterns 0 to 4 in test mode with known reset tables")
+    levels = {"vref": 1.6, "vaps": 1.48, "vrst": 2.3, "vtest": 1.6}
+    pairs = model_bench.pair_up(model_bench.run_model(str(tmp_path), ideal_parameters(), levels, range(5)),
+                                list(range(5)))
+
+    # Conversion A reads every pixel reset to VRST on its follower (Vint = 1.46 V). In B, LL and
+    # index 1 reset four rows at once, indices 2 and 3 two rows, index 4 one row.
+    expected = {0: (-0.02, -0.72 - 0.2 * 0.001), 1: (0.0, -0.35 + 0.35 * 0.001),
+                2: (0.0, -0.35 + 0.35 * 0.004), 3: (0.0, -0.35 + 0.35 * 0.004),
+                4: (0.0, -0.0875 * (1 - 0.010))}
+    for index, (reset, signal) in expected.items():
+        assert pairs[index][0] == pytest.approx(reset, abs=2e-6), f"conversion A of {index}"
+        assert pairs[index][1] == pytest.approx(signal, abs=2e-6), f"conversion B of {index}"
+
+
+def test_model_refuses_a_parameter_file_without_a_table(tmp_path):
+    print("failing on a parameter file that lacks a point of the one-row table")
+    parameters = ideal_parameters()
+    del parameters["reset_vint_held_rows1_v_3"]
+    levels = {"vref": 1.6, "vaps": 1.48, "vrst": 2.3, "vtest": 1.6}
+    with pytest.raises(model_bench.BenchError, match="model run failed"):
+        model_bench.run_model(str(tmp_path), parameters, levels, [0])
+    assert "reset_vint_held_rows1_v_3 is missing" in (tmp_path / "model.log").read_text()
 
 
 def test_parse_figures_reads_echo_lines():
