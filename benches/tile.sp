@@ -12,8 +12,8 @@
 .csparam vaps_offset={vaps_offset}
 
 .param period=1u
-.param t_expose=1.2u t_expose_end=10.7u t_dark_start=5.1u t_all=9.2u t_start=10.8u
-.param t_light=7.6u t_light_end=10.6u
+.param t_expose=1.2u t_expose_end=10.7u t_dark_start=5.1u t_all=9.2u t_start=9.25u
+.param t_light=7.6u t_light_end=9.2u
 
 * Photodiode: the n-well junction (about 21 fF), and a photocurrent that ends with the integration
 * Swing targets in volts at Vint, rows top to bottom
@@ -112,10 +112,15 @@ cindex2 index2 vss 20f
 cindex3 index3 vss 20f
 cconv_b conv_b vss 20f
 
+* Integrate with the trapezoidal rule and a looser time-step control (xtrtol below) than the block
+* decks, at their Newton tolerance. This long deck then takes half the iterations, and its
+* figures hold against the reference setting (design notes).
+.option method=trap reltol=1e-4
+
 .control
 set num_threads=1
-* Keep the default trtol, which ngspice lowers to 1 when XSPICE devices are present
-set xtrtol=7
+* Set the time-step tolerance, which ngspice lowers to 1 when XSPICE devices are present
+set xtrtol=20
 save v(vdd_s) v(vddd_s) v(phi1) v(valid) v(index0) v(index1) v(index2) v(index3) v(wout) v(vref) v(vaps)
 save v(xtile.pix0_0) v(xtile.pix0_1) v(xtile.pix0_2) v(xtile.pix0_3) v(xtile.pix1_0) v(xtile.pix1_1) v(xtile.pix1_2) v(xtile.pix1_3) v(xtile.pix2_0) v(xtile.pix2_1) v(xtile.pix2_2) v(xtile.pix2_3) v(xtile.pix3_0) v(xtile.pix3_1) v(xtile.pix3_2) v(xtile.pix3_3)
 save i(vvdd) i(vvddd)
@@ -123,7 +128,7 @@ save i(vvdd) i(vvddd)
 * Start from a supply ramp with uic, because the operating point of the tile with its
 * sequencer outputs at unknown levels does not converge
 stop when time = 9.1u
-tran 10n 45.1u 0 20n uic
+tran 10n 43.1u 0 20n uic
 
 * Take the dark levels at the end of phase A of the dark conversion, 1.5 us before valid falls
 let logic_level = mean(v(vddd_s))/2
@@ -170,10 +175,11 @@ echo "dark_max_v = $&dark_max"
 echo "vaps_v = $&vaps_new"
 alter vvaps dc = $&vaps_new
 resume
+rusage all
 
 * Report the power during the sixteen conversions
 let supply_power = -(i(vvdd)*v(vdd_s) + i(vvddd)*v(vddd_s))
-meas tran power_w avg supply_power from=13u to=45u
+meas tran power_w avg supply_power from=11u to=43u
 let power = power_w*1e3
 echo "power_mw = $&power"
 

@@ -82,10 +82,15 @@ cindex2 index2 vss 20f
 cindex3 index3 vss 20f
 cconv_b conv_b vss 20f
 
+* Integrate with the trapezoidal rule and a looser time-step control (xtrtol below) than the block
+* decks, at their Newton tolerance. This long deck then takes half the iterations, and its
+* figures hold against the reference setting (design notes).
+.option method=trap reltol=1e-4
+
 .control
 set num_threads=1
-* Keep the default trtol, which ngspice lowers to 1 when XSPICE devices are present
-set xtrtol=7
+* Set the time-step tolerance, which ngspice lowers to 1 when XSPICE devices are present
+set xtrtol=20
 save v(vdd_s) v(vddd_s) v(phi1) v(valid) v(index0) v(index1) v(index2) v(index3) v(conv_b) v(wout) v(vref) v(vaps) v(vtest)
 save v(xtile.rs0) v(xtile.rs1) v(xtile.rs2) v(xtile.rs3) v(xtile.rst0_b) v(xtile.rst1_b) v(xtile.rst2_b) v(xtile.rst3_b)
 save v(xtile.pix0_0) v(xtile.pix0_1) v(xtile.pix0_2) v(xtile.pix0_3) v(xtile.pix1_0) v(xtile.pix1_1) v(xtile.pix1_2) v(xtile.pix1_3) v(xtile.pix2_0) v(xtile.pix2_1) v(xtile.pix2_2) v(xtile.pix2_3) v(xtile.pix3_0) v(xtile.pix3_1) v(xtile.pix3_2) v(xtile.pix3_3)
@@ -135,6 +140,7 @@ echo "dark_max_v = $&dark_max"
 echo "vaps_v = $&vaps_new"
 alter vvaps dc = $&vaps_new
 resume
+rusage all
 
 set wr_singlescale
 set wr_vecnames
