@@ -6,8 +6,15 @@
 * it at C2 = 16 units, and the same at C2 = 64 units
 .param period=1u t_first=1u swing=-0.3
 
+* Loosen the time-step test as settle_summing does. It moved no printed figure by more than
+* 1 uV at tt, ss_cold and ff_hot.
+.option trtol=20
+
+* Ground through 1 mohm in place of a 0 V source. Such a source carries only the solver's
+* residue of a few pA, which failed Newton's 1 pA current test at most time points.
+rvss vss 0 1m
+
 * Supplies and references through their source resistance, ramped up from 0 V
-vvss vss 0 0
 vvdd vdd_s vss pwl(0 0 300n {vdd})
 rvdd vdd_s vdd 0.2
 vvddd vddd_s vss pwl(0 0 300n {vddd})
