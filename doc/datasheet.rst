@@ -163,10 +163,14 @@ With TEST high at START, each pattern runs a global reset to VRST, conversion A 
 reset of the pattern's +1 pixels to VTEST, and conversion B (the signal sample). A pattern takes 6 us and
 a sweep point of sixteen patterns 96 us. The +1 pixels are reset in two steps. Rows of weight +1 are
 reset while the columns of weight +1 hold VTEST on their drains, and then rows of weight -1 while the
-columns of weight -1 do. Every other drain stays at VRST, so the other pixels of a reset row are reset to VRST again. They
-then read about 1.4 mV below their level in conversion A, because this reset ends with the plate held at
-VAPS, which leaves a little less charge on the follower's gate than the global reset does. Conversion B
-moves against A by that much times the count of such pixels over 16 (0.7 mV for a level-2 detail). Each reset gate opens at its phase's fall, one clock gap before its drain select moves.
+columns of weight -1 do. Every other drain stays at VRST, so the other pixels of a reset row are reset to
+VRST again, and they then read below their level in conversion A. This reset ends with the plate held at
+VAPS, which leaves a little less charge on the follower's gate than the global reset does, and the reset
+switches of the rows that open together kick their column's drain line, of which each photodiode keeps a
+part. At tt and a 2.3 V drain the held plate reads 1.36, 4.07 and 5.86 mV below the level after the
+global reset when four, two and one rows are reset at once. Conversion B moves against A by that shift
+times the count of such pixels over 16. Each reset gate opens at its phase's fall, one clock gap before
+its drain select moves.
 
 .. list-table:: Test-mode pattern
    :header-rows: 1
@@ -356,28 +360,30 @@ Fit of a VTEST sweep at tt
 --------------------------
 
 ``make sweep`` runs the block decks of the model bench at tt, then the model over ten VTEST levels from
-1.45 to 2.3 V for all sixteen coefficients, and fits the sweep (``make sweep`` on commit ac08261). No
-coefficient is flagged. The residual is the bend of the pixel's reset transfer.
+1.45 to 2.3 V for all sixteen coefficients, and fits the sweep (``signoff sim
+records/fourhaar_records.toml sweep --corner tt``, the command of ``make sweep``, on commit 15ccff3). No
+coefficient is flagged. The residual is the bend of the pixel's reset transfer. A detail whose +1 rows are
+reset one or two at a time gains a little less per pixel, because those resets read lower.
 
 =====  =========  ==========  ====================  ===========  ===================
 Index  +1 pixels  Gain (V/V)  Gain per pixel (V/V)  Offset (mV)  Worst residual (mV)
 =====  =========  ==========  ====================  ===========  ===================
-0      16         0.87894     0.05493               -20.77       +2.402
-1      8          0.43947     0.05493               -0.15        +1.201
-2      8          0.43947     0.05493               -0.80        +1.201
-3      8          0.43947     0.05493               -0.15        +1.201
-4      2          0.10987     0.05493               -0.47        +0.300
-5      2          0.10987     0.05493               -0.15        +0.300
-6      2          0.10987     0.05493               -0.15        +0.300
-7      2          0.10987     0.05493               -0.47        +0.300
-8      2          0.10987     0.05493               -0.15        +0.300
-9      2          0.10987     0.05493               -0.15        +0.300
-10     2          0.10987     0.05493               -0.47        +0.300
-11     2          0.10987     0.05493               -0.15        +0.300
-12     2          0.10987     0.05493               -0.15        +0.300
-13     2          0.10987     0.05493               -0.47        +0.300
-14     2          0.10987     0.05493               -0.15        +0.300
-15     2          0.10987     0.05493               -0.15        +0.300
+0      16         0.87909     0.05494               -20.77       +2.405
+1      8          0.43955     0.05494               -0.15        +1.202
+2      8          0.43798     0.05475               -0.80        +1.065
+3      8          0.43798     0.05475               -0.15        +1.065
+4      2          0.10924     0.05462               -0.47        +0.240
+5      2          0.10949     0.05475               -0.15        +0.266
+6      2          0.10924     0.05462               -0.15        +0.240
+7      2          0.10924     0.05462               -0.47        +0.240
+8      2          0.10949     0.05475               -0.15        +0.266
+9      2          0.10924     0.05462               -0.15        +0.240
+10     2          0.10924     0.05462               -0.47        +0.240
+11     2          0.10949     0.05475               -0.15        +0.266
+12     2          0.10924     0.05462               -0.15        +0.240
+13     2          0.10924     0.05462               -0.47        +0.240
+14     2          0.10949     0.05475               -0.15        +0.266
+15     2          0.10924     0.05462               -0.15        +0.240
 =====  =========  ==========  ====================  ===========  ===================
 
 The LL offset of -20.8 mV is the 20 mV by which VAPS sits above the dark level, as the equation says.
@@ -444,7 +450,8 @@ block is written as its equation:
      - model
    * - pixel
      - at the end of a reset, Vint = reset transfer of its drain level (VTEST while its column's drain
-       select is high, else VRST), from the table for a plate on its follower or held at VAPS. Vint then
+       select is high, else VRST), from the table for a plate on its follower, or for a plate held at VAPS
+       with as many rows reset at once as the sequencer resets together. Vint then
        falls by the light the bench gives it. The plate is VAPS while RS is high and Vint while RS is low.
    * - column stage
      - Vamp = VREF + Vos1 while SR1 is closed, then VREF + Vos1 + Qinj1(C1) - G1 sum_i (plate - plate at
@@ -457,9 +464,10 @@ block is written as its equation:
      - WOUT reads invalid (NaN) from any switch edge of the summing stage until 400 ns after the last one
 
 Its parameters come from block runs at the corner in question, made by the model bench
-(scripts/model_bench.py) with the decks under benches/model. The pixel deck resets a row of four pixels
-to eight drain levels from 1.4 to 2.4 V, once with the plates on their followers and once with them held
-at VAPS, and samples each plate 1 us after its reset as test mode does. The column deck runs one
+(scripts/model_bench.py) with the decks under benches/model. The pixel deck resets a 4 x 4 array, with
+one drain for each column, to eight drain levels from 1.4 to 2.4 V. It runs the reset with every plate on
+its follower and four rows reset together, and with the plates held at VAPS and four, two or one rows
+reset together, and samples a plate 1 us after its reset as test mode does. The column deck runs one
 extracted column stage with its four pixels through two conversions at each C1 setting, one with every
 row at weight 0 (offset and injection) and one with every row +1 (gain). The summing deck does the same
 with its column inputs at VREF and 0.3 V below, and its figures also give the summing_gain row. An

@@ -232,3 +232,45 @@ In the stock OpenROAD flow the clock tree builder balanced the latency of the PH
 Corners sharing a build folder
 ------------------------------
 ``signoff sim`` starts a command bench once for each corner, all at the same time, even with ``no_corners``. The first flow script and the first sequencer script each worked in one shared folder, so two of the three flow runs failed and one sequencer vvp file was corrupted. Both scripts now work in a folder of their corner's name under build/.
+
+Simulator settings of the long decks
+------------------------------------
+The tile deck and the model bench's test-mode tile deck make up most of the CI time. Each ran on the project's reference setting (gear integration at reltol 1e-4, ``xtrtol`` 7), which spends about four Newton iterations on each time point and rejects a quarter of its time points. Settings were compared on ngspice's own counts (``rusage all``), which do not depend on the machine's load, and on the figures. The reference runs are ``signoff sim`` on commit b21e6cc with ``rusage all`` added, and every other run differs from them only in the lines named. All were made on a machine loaded with eight to fourteen other simulations, so the CPU times read high.
+
+The first 9.05 us of the test-mode deck (group 0 at tt, its calibration stop included) reads conversion A and conversion B of LL. The table gives each setting against the reference and against a run at reltol 3e-5, which stands in for the converged answer.
+
+================================  ==========  ======  ==========  ==========
+setting                           iterations  CPU     LL B, mV    from 3e-5
+================================  ==========  ======  ==========  ==========
+gear, reltol 1e-4 (reference)     31,206      378 s   -639.3316   +0.060
+gear, reltol 3e-5                 45,705      492 s   -0.0597     0
+trapezoidal, reltol 3e-5          30,967      337 s   -0.0555     +0.004
+trapezoidal, 1e-4, xtrtol 10      21,274      230 s   -0.0343     +0.025
+trapezoidal, 1e-4, xtrtol 20      16,402      203 s   -0.0592     +0.001
+trapezoidal, 1e-4, xtrtol 50      11,386      133 s   +0.2981     +0.358
+trapezoidal, reltol 3e-4          15,822      193 s   +0.0683     +0.128
+trapezoidal, reltol 1e-3          9,377       135 s   +0.6028     +0.663
+================================  ==========  ======  ==========  ==========
+
+The LL B column gives the reference's read and each other setting's change from it. Conversion A moved by at most 0.011 mV at every setting. Trapezoidal integration at reltol 1e-4 with ``xtrtol`` 20 lands within 0.001 mV of the tight run, where the reference itself is 0.06 mV away, and it takes half the reference's iterations. A looser Newton tolerance (reltol 3e-4 or 1e-3) or a looser time step (``xtrtol`` 50) moves the large reads of test mode by 0.1 to 0.7 mV, because conversion B of LL swings WOUT by 0.64 V and its charge transfer is only as exact as the tolerance.
+
+Both long decks now set ``.option method=trap reltol=1e-4`` and ``xtrtol`` 20. Whole runs against the reference:
+
+====================  ========================  ========================  ==========================================
+deck and corner       reference iterations      chosen iterations         largest change of a figure
+====================  ========================  ========================  ==========================================
+tile, tt              154,277 (3,144 s)         78,340 (1,285 s)          coefficient error 0.003 mV
+tile, ss_cold         159,531 (3,242 s)         79,244 (1,294 s)          coefficient error 0.005 mV
+model, tt, group 0    93,452 (1,590 s)          49,684 (926 s)            B of index 1 by 0.111 mV
+model, tt, groups 1-3 92,365 to 93,506          49,228 to 49,350          0.0067 mV
+model, ss_cold, 0     96,604 (1,652 s)          49,129 (930 s)            B of index 1 by 0.143 mV
+model, ss_cold, 1-3   95,450 to 95,853          49,011 to 49,126          0.0223 mV
+====================  ========================  ========================  ==========================================
+
+The tile runs were made with the 2 us shorter lead-in below, so their coefficients moved by up to 0.63 mV (LL, the dark droop of the 2 us removed), while each coefficient's error against the equation moved by 0.005 mV at most. The model's error_mv moved from 1.289 to 1.319 mV (tt, group 0) and from 1.398 to 1.475 mV (ss_cold), against its 4 mV limit.
+
+Other settings were tried and dropped. Trapezoidal integration at reltol 1e-3 stopped with "timestep too small" on the photodiode junction of pixel 0 (xd0) at ss_cold, at 0.24 us in the test-mode deck, where the level shifters snap at power-up, and at 35 us in the tile deck. Ramping VDD in 10 ns pieces got it past power-up (ngspice takes a backward-Euler step after each PWL corner) but not past 35 us. Damping the trapezoidal rule with ``xmu=0.4`` passed power-up in one run and failed in another, and moved the tile's dark level by 1.56 mV at tt. An ``option`` command between ``stop`` and ``resume`` does not change the method or the tolerance of a running transient (the counts matched the reference's), so a deck cannot start on gear and go on with the trapezoidal rule. Breakpoints every 2 ns for 100 ns after each test-mode reset edge left conversion B of LL where it was (+0.6138 against +0.6028 mV at reltol 1e-3), so its error does not come from the reset edges.
+
+Lead-in of the long decks
+-------------------------
+The tile bench now starts its readout 2 us earlier. The sequencer ignores START while the dark conversion runs, which ends on leaving D at 9.05 us, so the image START now rises at 9.25 us and is taken at 10.05 us, and the readout runs from 11.05 to 43.05 us. The light now ends at 9.2 us, before START, as the datasheet asks of a user. Nothing earlier can go: the sequencer releases its reset at the first PHI2 fall (0.99 us), the frame reset then fills the 2 us slot from 3.05 us, the slot after a frame reset starts no conversion, and the dark conversion fills the next one. The model bench's first pattern starts at 3.05 us, the first conversion slot after a START taken at 1.55 us, which is the earliest edge after the reset release that sees START rise, so its lead-in stays.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the tile was reviewed before any design work by reviewers who had only the specification and the plan. A second reading of the plan raised two more cases (11 and 12), which nothing simulated before them. A review of the first landed tile raised cases 13 to 15, and the crossed corners raised 16 and 17. A review of the test mode, the real-number model and the model bench, by a reviewer with only the specification, the plan and that work, raised cases 18 to 22. The table keeps each failing case, its severity, the fix and the bench, row or run that covers it. Figures name their run. "Full run" means the whole ``signoff run signoff/fourhaar.toml`` on commit e452f07, at schematic level.
+The plan of the tile was reviewed before any design work by reviewers who had only the specification and the plan. A second reading of the plan raised two more cases (11 and 12), which nothing simulated before them. A review of the first landed tile raised cases 13 to 15, and the crossed corners raised 16 and 17. A review of the test mode, the real-number model and the model bench, by a reviewer with only the specification, the plan and that work, raised cases 18 to 22. A review of that work, the drawn column stage and the CI time raised cases 23 to 29. The table keeps each failing case, its severity, the fix and the bench, row or run that covers it. Figures name their run. "Full run" means the whole ``signoff run signoff/fourhaar.toml`` on commit e452f07, at schematic level.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,38 @@ The plan of the tile was reviewed before any design work by reviewers who had on
      - minor
      - The test asserts RST_N with an edge at 1 ns, as the pin's level acts on the chip, and checks every output from 2 ns.
      - sequencer_reset: 0 unknown outputs in 327 checks of 30 output bits.
+   * - 23
+     - column_amp.toml ran its column_linearity row on a bench with schematic pixels, a schematic bias network and schematic switches. signoff judges a kind-analog row only on drawn cells, so the row could never pass there.
+     - serious
+     - benches/column_linearity_drawn.sp holds the extracted column stage alone. Its plates are driven through the pixel follower's output impedance (72.75, 84.34 and 98.52 kohm at ss_cold, tt and ff_hot, from ``signoff sim records/pixel_drive.toml pixel_drive``), its bias input takes 10 uA, and its output drives one summing input (four units behind a switch of kit devices sized as the transmission gate). fourhaar's column_linearity row keeps the schematic pixels.
+     - ``signoff run signoff/column_amp.toml``: SIGNOFF PASS, 0.0339, 0.0184 and 0.0461 mV at tt, ss_cold and ff_hot, LVS match, the layout fault caught (commit b6aa2dd). @CI23@
+   * - 24
+     - CI took 80 minutes on 8 cores and 549 minutes of CPU. Three tile runs and twelve test-mode tile runs made up about 400 of them, each on gear integration at reltol 1e-4 with about four Newton iterations a time point.
+     - serious
+     - The two long decks run on the trapezoidal rule at reltol 1e-4 with ``xtrtol`` 20, which takes half the iterations and lands within 0.001 mV of a run at reltol 3e-5 on conversion B of LL, where the reference is 0.06 mV away. The tile's readout starts 2 us earlier. The summing deck is grounded through 1 mohm in place of a 0 V source, whose branch current failed Newton's current test at most time points (52,551 iterations became 21,407). The settings table with every run is in the design notes.
+     - @CI24@
+   * - 25
+     - The planted fault delay_cell_short_channel reran the drivers bench, about five minutes a corner, at three corners one after another.
+     - minor
+     - @FIX25@
+     - @CI25@
+   * - 26
+     - The model read group 0 1.29 mV off at tt against 0.54 mV for groups 1 to 3, on conversion B of indices 2 and 3.
+     - minor
+     - The reset switches of the rows that open together kick their drain line, and each photodiode on it keeps part of the kick. Every drain carries one pixel of each row, so the reset level depends on how many rows are reset at once (2.3391, 2.3354 and 2.3341 V on the photodiode for four, two and one rows at tt, in a diagnostic run of the test-mode deck). The pixel deck had one drain and matched four rows only. It is now a 4 x 4 array that runs the held reset with four, two and one rows, and the model takes the table of the rows it resets together.
+     - Model bench at the reference setting (commit 15ccff3): group 0 0.2736 mV at tt, 0.2843 mV at ss_cold and 0.318 mV at ff_hot, group 1 0.0455 mV at tt. @CI26@
+   * - 27
+     - The datasheet did not name the stretch rows column_linearity_stretch and noise_stretch.
+     - minor
+     - The datasheet's results table names every locked row with its figure, the stretch rows included.
+     - doc/datasheet.rst
+   * - 28
+     - ``make readout`` stopped at once on a fresh clone, because it built the netlists and the sequencer but not the column stage's layout, and the readout plot came from the first cut with schematic column stages.
+     - serious (for a new user)
+     - Every target that runs a bench depends on one list, read from the configurations and netlists, of everything they take from build/, and every layout script has one pattern rule, so a drawn block named later is built too. The plot comes from a tile run of the current design and names it.
+     - ``make -n readout`` on a fresh clone lists Magic, xschem and Icarus before the bench. @CI28@
+   * - 29
+     - An image and a VTEST level that no bench uses read within 1.062 mV and 1.505 mV at ss_cold.
+     - record
+     - Nothing beyond case 26. The held-out cases were not run again here.
+     - case 26
