@@ -13,6 +13,10 @@ cx_coln coln vss 78f
 cx_out out vss 243f
 .ends column_stage
 
+* Step gmin down by 2 at most. The operating points fall back to gmin stepping, where the default
+* factor of 10 took up to 1.8 times the iterations for the same noise figures.
+.option gminfactor=2
+
 * Switch states of one configuration, and the gains of the probes
 .param reset_on=1 rs_high=1 sr1_on=1 sr2_on=1 csa_on=0 csb_on=1
 .param vaps_set=1.46 follower_gain=0.85 charge_ratio=1.0 column_ratio=1.0 summing_ratio=1.0

@@ -6,6 +6,10 @@
 .param drain_first=2.3 drain_second=1.35 others=1
 .param tr=3n
 
+* Loosen reltol to 3e-4 and cap the time step at 10 ns in both runs. Over the 30 samples at tt the
+* gain's sigma/mean moved from 0.2008% to 0.2036%, at 39% fewer time points.
+.option reltol=3e-4
+
 * Supplies, references through their source resistance, and the bias current
 vvss vss 0 0
 vvdd vdd_s vss {vdd}
@@ -99,7 +103,7 @@ save v(vdd_s) v(sr1) v(csa) v(amp) v(vaps) v(pix0) v(pix1) v(pix2) v(pix3)
 * Find the dark levels of pixels reset to 2.3 V and the level after a reset to 1.35 V
 alterparam others=0
 reset
-tran 5n 3.6u
+tran 10n 3.6u
 let vhalf = mean(v(vdd_s))/2
 set vhalf = $&vhalf
 meas tran t_dark when v(sr1)=$&vhalf fall=1
@@ -127,7 +131,7 @@ alterparam vaps_set=$&vaps_new
 alterparam drain_first=$&first_new
 alterparam drain_second=$&second_new
 reset
-tran 5n 4.6u
+tran 10n 4.6u
 meas tran t_sample0 when v(sr1)=$vhalf fall=1
 meas tran t_sample1 when v(sr1)=$vhalf fall=2
 meas tran t_read0 when v(csa)=$vhalf fall=1

@@ -17,6 +17,10 @@ a("* Go straight to gmin stepping at every operating point. Plain Newton iterati
 a("* on this circuit and cost 100 iterations before each one.")
 a(".option noopiter")
 a("")
+a("* Step gmin down by 1.7 at most. With the default of 10 the operating points took 1.4 to 1.9 times")
+a("* the iterations for the same margins.")
+a(".option gminfactor=1.7")
+a("")
 a("* Set the switch and select levels, changed case by case with alter")
 for n in ["sr1", "g1", "tie1", "sr2", "g2", "tie2", "rows"] + [f"csa{j}" for j in range(4)] + [f"csb{j}" for j in range(4)]:
     a(f"v{n} {n} vss 0")

@@ -97,14 +97,14 @@ Each bench's `minutes` is at least three times its time alone. The times are use
 | model | 4 (pattern groups) | 22 min 39 s at ss_cold group 1 and 22 min 53 s at ff_hot group 2 (commit ac08261); the tile part of group 0 at tt took 23 min 55 s | tt | 100 |
 | column_linearity | 1 | 33 s at tt | ss_cold, 36 s | 5 |
 | settle_column | 2 (C1 settings) | 9 s and 11 s at tt | ss_cold C1 = 4, 15 s | 5 |
-| settle_summing | 2 (C2 settings) | 50 s and 1 min 39 s at tt | ss_cold C2 = 64, 2 min 35 s | 8 |
-| summing_gain | 1 | 2 min 9 s at tt | | 8 |
-| pixel_gain | 30 samples at tt | 9 to 15 s a sample | tt only | 5 |
-| noise | 1 | 41 s at tt | ss_cold, 1 min 18 s | 5 |
-| stability | 1 | 3 min 54 s at tt | ff_hot, 3 min 57 s | 12 |
+| settle_summing | 2 (C2 settings) | 1 min 23 s for both at tt | ss_cold, 2 min 57 s for both | 6 |
+| summing_gain | 1 | 1 min 31 s at tt | ff_hot, 1 min 50 s | 8 |
+| pixel_gain | 30 samples at tt | 3 min 5 s for the 30, about 6 s a sample | tt only | 5 |
+| noise | 1 | 18 s at tt | ss_cold, 50 s | 5 |
+| stability | 1 | 1 min 13 s at tt | ff_hot, 1 min 33 s | 6 |
 | startup | 1 | 21 s at tt | ss_cold, 30 s | 5 |
-| drivers | 1 | 4 min 47 s at tt | ss_cold, 5 min 27 s | 17 |
-| offset | 30 samples at tt | 10 to 18 s a sample | tt only | 5 |
+| drivers | 1 | 1 min 27 s at tt | ss_cold, 1 min 33 s | 6 |
+| offset | 30 samples at tt | 3 min 4 s for the 30, about 6 s a sample | tt only | 5 |
 | sequencer | 1 (no corner) | 5.8 s | | 1 |
 | flow | 1 (no corner) | 3 min 42 s wall, 4 min 33 s of CPU on 2 cores | | 20 |
 | column_amp.toml, whole run | | 1 min 21 s (DRC 24 s) | | |
