@@ -2,8 +2,7 @@ fourhaar switch drivers, sequencer to switch gates
 
 .include $ROOT/spice/control.spice
 
-* Loosen reltol to 1e-3, which takes 2.5 times fewer time points. The driver delays and gaps moved by
-* 0.21 ns at most over the three corners, and no switch state changed.
+* Loosen reltol for 2.5 times fewer time points, with every driver figure within 0.21 ns at each corner
 .option reltol=1e-3
 
 * Set the supplies

@@ -13,8 +13,7 @@ cx_coln coln vss 78f
 cx_out out vss 243f
 .ends column_stage
 
-* Step gmin down by 2 at most. The operating points fall back to gmin stepping, where the default
-* factor of 10 took up to 1.8 times the iterations for the same noise figures.
+* Step gmin down by 2 at most, because the default of 10 took up to 1.8 times the iterations
 .option gminfactor=2
 
 * Switch states of one configuration, and the gains of the probes

@@ -5,9 +5,7 @@
 
 .param tr=3n
 
-* Loosen reltol to 1e-3, step gmin down by 2 at most and cap the time step at 20 ns. Over the 30
-* samples at tt no offset moved by more than 3.3 uV and no sigma by more than 0.1 uV, at 2.7 times
-* fewer time points.
+* Loosen reltol, gmin stepping and the step for 2.7 times fewer time points, every offset within 3.3 uV
 .option reltol=1e-3 gminfactor=2
 
 * Supplies, references through their source resistance, and the bias current

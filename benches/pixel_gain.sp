@@ -6,8 +6,7 @@
 .param drain_first=2.3 drain_second=1.35 others=1
 .param tr=3n
 
-* Loosen reltol to 3e-4 and cap the time step at 10 ns in both runs. Over the 30 samples at tt the
-* gain's sigma/mean moved from 0.2008% to 0.2036%, at 39% fewer time points.
+* Loosen reltol and cap the step at 10 ns for 39% fewer time points (sigma/mean 0.2036%, was 0.2008%)
 .option reltol=3e-4
 
 * Supplies, references through their source resistance, and the bias current

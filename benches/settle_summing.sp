@@ -13,8 +13,7 @@
 * within 1 uV.
 .option trtol=20
 
-* Accept 10 pA in Newton's current test and a reltol of 3e-4. With G2 closed, the defaults (1 pA and
-* the header's 1e-4) took up to 4.7 times the iterations (ff_hot) for the same settling waveform.
+* Loosen abstol and reltol, because with G2 closed the defaults took up to 4.7 times the iterations
 .option abstol=1e-11 reltol=3e-4
 
 * Supplies, references through their source resistance, and the bias current
