@@ -5,6 +5,9 @@
 
 .param tr=3n
 
+* Loosen reltol, gmin stepping and the step for 2.7 times fewer time points, every offset within 3.3 uV
+.option reltol=1e-3 gminfactor=2
+
 * Supplies, references through their source resistance, and the bias current
 vvss vss 0 0
 vvdd vdd_s vss {vdd}
@@ -91,7 +94,7 @@ set num_threads=1
 save v(vref) v(amp0) v(amp1) v(amp2) v(amp3) v(wout)
 
 * Run one conversion and read both stages at the end of D, where WOUT is sampled
-tran 5n 2u
+tran 20n 2u
 meas tran vref_end find v(vref) at=1.99u
 meas tran amp0_end find v(amp0) at=1.99u
 meas tran amp1_end find v(amp1) at=1.99u

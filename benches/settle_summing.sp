@@ -13,6 +13,9 @@
 * within 1 uV.
 .option trtol=20
 
+* Loosen abstol and reltol, because with G2 closed the defaults took up to 4.7 times the iterations
+.option abstol=1e-11 reltol=3e-4
+
 * Supplies, references through their source resistance, and the bias current
 vvss vss 0 0
 vvdd vdd_s vss {vdd}
