@@ -267,6 +267,8 @@ model, ss_cold, 0     96,604 (1,652 s)          49,129 (930 s)            B of i
 model, ss_cold, 1-3   95,450 to 95,853          49,011 to 49,126          0.0223 mV
 ====================  ========================  ========================  ==========================================
 
+Conversion B of index 1, read second in group 0, moved by more than the 0.1 mV that a read was allowed to move (0.111 mV at tt and 0.143 mV at ss_cold). The first two patterns of group 0 at tt were run again at reltol 3e-5 (gear, 75,400 iterations): that read lies 0.020 mV from the reference and 0.132 mV from the chosen setting, so for this read the chosen setting is the less exact one, where for conversion B of LL it is the more exact one (0.001 against 0.060 mV). Read first, index 1 agreed within 0.033 mV at every setting. The chosen setting stays, because the model's figure (error_mv) moved by 0.03 and 0.08 mV against a tenth of its margin of about 0.26 mV, and the next looser choice (``xtrtol`` 10) takes 0.68 of the reference's iterations. It stands as a known miss of the 0.1 mV rule on that one read.
+
 The tile runs were made with the 2 us shorter lead-in below, so their coefficients moved by up to 0.63 mV (LL, the dark droop of the 2 us removed), while each coefficient's error against the equation moved by 0.005 mV at most. The model's error_mv moved from 1.289 to 1.319 mV (tt, group 0) and from 1.398 to 1.475 mV (ss_cold), against its 4 mV limit.
 
 Other settings were tried and dropped. Trapezoidal integration at reltol 1e-3 stopped with "timestep too small" on the photodiode junction of pixel 0 (xd0) at ss_cold, at 0.24 us in the test-mode deck, where the level shifters snap at power-up, and at 35 us in the tile deck. Ramping VDD in 10 ns pieces got it past power-up (ngspice takes a backward-Euler step after each PWL corner) but not past 35 us. Damping the trapezoidal rule with ``xmu=0.4`` passed power-up in one run and failed in another, and moved the tile's dark level by 1.56 mV at tt. An ``option`` command between ``stop`` and ``resume`` does not change the method or the tolerance of a running transient (the counts matched the reference's), so a deck cannot start on gear and go on with the trapezoidal rule. Breakpoints every 2 ns for 100 ns after each test-mode reset edge left conversion B of LL where it was (+0.6138 against +0.6028 mV at reltol 1e-3), so its error does not come from the reset edges.
@@ -274,3 +276,44 @@ Other settings were tried and dropped. Trapezoidal integration at reltol 1e-3 st
 Lead-in of the long decks
 -------------------------
 The tile bench now starts its readout 2 us earlier. The sequencer ignores START while the dark conversion runs, which ends on leaving D at 9.05 us, so the image START now rises at 9.25 us and is taken at 10.05 us, and the readout runs from 11.05 to 43.05 us. The light now ends at 9.2 us, before START, as the datasheet asks of a user. Nothing earlier can go: the sequencer releases its reset at the first PHI2 fall (0.99 us), the frame reset then fills the 2 us slot from 3.05 us, the slot after a frame reset starts no conversion, and the dark conversion fills the next one. The model bench's first pattern starts at 3.05 us, the first conversion slot after a START taken at 1.55 us, which is the earliest edge after the reset release that sees START rise, so its lead-in stays.
+
+Block bench settings
+--------------------
+Each block bench was tried at several settings on its reference deck at tt and at its worst corner, with ``rusage all`` after each analysis and the figures compared (``signoff sim`` decks copied into a scratch harness, on commit beb4eff, on the loaded machine). A setting was taken only where every printed figure moved by under a tenth of its margin. Each chosen option is on the deck's own ``.option`` line, which overrides the header: settle_column at tt gave the same counts (1,940 points, 6,046 iterations) with reltol 1e-3 in the deck and in the header.
+
+==============  ========================================  ================================  ==================================  ===================================
+bench           chosen setting                            reference (points, iterations)    chosen (points, iterations)         largest change (margin)
+==============  ========================================  ================================  ==================================  ===================================
+drivers, tt     gear, reltol 1e-3, tran step 100 ns       8,572, 29,974 (165 s)             3,395, 13,698 (97 s)                sr2_lead -0.097 ns (5.794)
+drivers, ss     same                                      8,814, 30,995 (206 s)             3,226, 12,844 (102 s)               sr2_lead -0.207 ns (7.244)
+drivers, ff     same                                      8,560, 29,797 (169 s)             3,425, 13,922 (99 s)                bank_tie_gap -0.017 ns (1.214)
+stability, tt   gminfactor 1.7                            43,051 iterations (163 s)         22,549 (87 s)                       0 degrees
+stability, ss   same                                      32,446 (129 s)                    24,022 (86 s)                       0 degrees
+settle_summing  abstol 10 pA, reltol 3e-4                 2,351, 17,623 (tt, C2 = 64)       1,883, 6,724                        0.0001 mV (0.49)
+noise, tt       gminfactor 2                              4,638 iterations (35 s)           2,761 (20 s)                        0 uV
+pixel_gain      reltol 3e-4, tran step 10 ns              93,861, 289,957 (30 samples)      56,848, 196,902                     sigma/mean +2.9e-5 (9.9e-4)
+offset          reltol 1e-3, gminfactor 2, tran 20 ns     20,431, 79,335 (30 samples)       7,522, 37,145                       0.1 uV on a sigma (no limit)
+summing deck    ground through 1 mohm, trtol 20           7,462, 52,551 (tt)                4,953, 21,407                       1 uV on any printed figure
+==============  ========================================  ================================  ==================================  ===================================
+
+The drivers bench's accuracy rests on the delay cell's slow ramps. Trapezoidal integration at reltol 1e-3, chgtol 1e-13, ``xtrtol`` 20 and reltol 2e-3 each moved sr2_lead by 0.3 to 0.7 ns, and the trapezoidal rule also moved bank_tie_gap by 0.22 ns, so gear at reltol 1e-3 is the loosest setting that holds. A drivers timeline shifted 0.5 us earlier saved 27 of 8,572 time points, because the bursts at the clock edges set nearly all of them, so the bench keeps its 9.2 us. It now runs in about 1.5 minutes a corner, and the planted delay-cell fault, still aimed at sr2_lead on it, reads 1.831 ns at tt against its minimum of 5 ns (a patched copy of the tree). pixel_gain moved one sample's gain by 2.2e-4 at reltol 1e-3, so it takes 3e-4. settle_column, startup and column_linearity would each save under half a minute a corner and keep the reference.
+
+Newton stall with G2 closed
+---------------------------
+At the default abstol of 1 pA, settle_summing with C2 = 64 units took 7.5 (tt) to 11 (ff_hot) Newton iterations per time point, against 3.5 with G2 open. At 10 pA it takes about 3.4, with the same waveform within 1 uV, and its dark level with C2 = 64 (1.44954 V) then matches the C2 = 16 run (1.44937 V), so the old difference was numerical. The deck keeps its 5 ns step, because it runs with trtol 20 and the step cap holds its waveform: with a 20 ns step WOUT at ff_hot and C2 = 16 read 5.5 mV where it reads 8.19 mV 200 ns after the hold edge, and dipped to -0.07 mV at 300 ns, although the 400 ns figure agreed within 20 uV.
+
+Ground through a 0 V source
+---------------------------
+The summing characterisation deck tied vss to ground with ``vvss vss 0 0``. Every source is referenced to vss, so that source carries no current in fact, and the solver leaves a few pA of residue in it (between -2.6 and +6.2 pA, changing sign at 3,662 of 5,475 saved points at tt). Newton's 1 pA current test failed on that residue at most time points, which made 52,551 iterations over 7,462 points at tt. Grounding vss through 1 mohm cut this to 25,280 iterations over 6,800 points, and with trtol 20 to 21,407 over 4,953, while no printed figure moved by more than 1 uV at tt, ss_cold and ff_hot (``signoff sim summing_gain`` at each corner on commit fcbcd93). The same change in the test-mode tile deck left its counts where they were (16,331 against 16,402 iterations over 9.05 us), so the other decks keep their source.
+
+Gmin stepping in the AC benches
+-------------------------------
+Every ``ac`` in the stability deck repeats its operating point, at about 750 iterations each, and those operating points take about 95% of the run (the AC sweeps take 8 s of 162 s at tt). A gminfactor of 1.7 halves the iterations in stability and 2 does so in noise, with the same margins and noise to the last printed digit. With ``noopiter`` added, the noise bench's operating points went to NaN and the run stalled for 14 minutes of CPU, so that option is not used.
+
+Reset level depends on the rows reset at once
+---------------------------------------------
+Group 0 of the model bench read 1.29 mV off at tt, and groups 1 to 3 read 0.54 mV, on conversion B of details with pixels re-reset to VRST. A scratch copy of the model bench's tile deck (one pattern, trapezoidal integration at reltol 1e-3, photodiodes and drains saved) showed why. Rows 2 and 3 of index 2, reset in T2, left their photodiodes at 2.3354 V, where the global reset leaves 2.3391 V and the pixel deck's held reset 2.3390 V, and index 4, with one row, left 2.3341 V. The reset switches that open together kick their drain line, which only its drain select holds, and each photodiode keeps part of the kick. A drain carries one pixel of every row, so the level depends on how many rows are reset at once, and the pixel deck's single drain matched four rows only. A 4 x 4 array deck at gear 1e-4 gave 2.33914, 2.33604 and 2.33400 V for four, two and one rows. The pixel deck is now a 4 x 4 array with one drain for each column. It runs the held reset for four, two and one rows and the follower reset for four rows, and the model takes the table of the rows that it resets together (a combination that the sequencer never makes stops the model). At tt and 2.3 V the held plate reads 1.46004, 1.45733 and 1.45554 V for four, two and one rows. The model bench at the reference setting then read group 0 at 0.2736 mV (tt), 0.2843 mV (ss_cold) and 0.318 mV (ff_hot), and group 1 at 0.0455 mV (tt) (commit 15ccff3). The deck takes 137 s of CPU at tt against 19 s before. Note that at trapezoidal reltol 1e-3 the drain and photodiode nodes ring by 1.5 mV from one time point to the next during a reset, so single samples of those nodes are noisy there.
+
+Drawn column stage on its own bench
+-----------------------------------
+The drawn stage's linearity bench drives each plate through the pixel follower's output impedance. Three things were met on the way. Removing the OTA and transmission gate cells from column_amp.toml gave "SIGNOFF ERROR: the schematic of column_amp has no .subckt ota", because LVS reads those leaves from the other cells, so they stay listed as the stage's schematic leaves. A pixel whose photodiode is held by a DC source misses its reset's injection and leaves the plate 18 to 29 mV below the tile's dark level, so the dark levels come from the schematic-pixel bench, and the follower impedance, which moves by under 0.5% per 0.1 V, from a pixel run (``signoff sim records/pixel_drive.toml pixel_drive``). The offset depends on the plate's source impedance, because opening SR1 kicks the plate at the instant the script samples it: at tt it read -0.852 mV through 745 ohm, -0.362 mV through 84 kohm and -0.274 mV through 200 kohm, while the linearity moved by under 1 uV. Offsets from this bench are therefore not compared with the schematic-pixel bench's.
