@@ -233,10 +233,9 @@ LL has sixteen pixels of weight +1, the three level-2 details eight, and the twe
 Results
 -------
 
-Every figure below comes from ``bash .ci/run`` on a clean clone of commit ae3fa77 with an empty HOME,
-in which ``signoff run signoff/fourhaar.toml`` ended in SIGNOFF PASS and ``signoff run
-signoff/column_amp.toml`` in SIGNOFF OPEN (80 min 12 s on 8 cores, 549 min of CPU), unless a row names
-another run. Figures are given at tt, ss_cold and ff_hot in that order. The corners are tt (3.3 V,
+Every figure below comes from ``bash .ci/run`` on a clean clone of commit 6b4ee4f with an empty HOME,
+in which ``signoff run signoff/fourhaar.toml`` and ``signoff run signoff/column_amp.toml`` both ended in
+SIGNOFF PASS (33 min 17 s on 8 cores, 237 min of CPU), unless a row names another run. Figures are given at tt, ss_cold and ff_hot in that order. The corners are tt (3.3 V,
 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 85 C, passives bcs), each with VDDD at
 1.2, 1.08 and 1.32 V. The source says what was simulated: the column stage is its extracted layout
 wherever a bench instantiates it, and the pixels, the summing stage, the bias network and the drivers
@@ -262,25 +261,37 @@ are schematics with junction areas and estimated wire loads.
      - 1.31 mW at tt
      - at most 2.2 mW
      - whole tile, extracted column stages
-   * - column_linearity
+   * - column_linearity (fourhaar.toml)
      - 0.0273, 0.0162, 0.0455 mV
-     - at most 4 mV (stretch 2 mV)
-     - extracted column stage
+     - at most 4 mV
+     - extracted column stage, schematic pixels
+   * - column_linearity_stretch (stretch row, gates nothing)
+     - 0.0273, 0.0162, 0.0455 mV
+     - at most 2 mV
+     - extracted column stage, schematic pixels
+   * - column_linearity (column_amp.toml)
+     - 0.0339, 0.0184, 0.0461 mV
+     - at most 4 mV
+     - extracted column stage alone, plates through the follower's impedance (commit b6aa2dd)
    * - settling_column (C1 = 4, 16 units)
      - 0 and 0, 0.0028 and 0.001, 0.0121 and 0.004 mV
      - at most 0.5 mV
      - extracted column stage
    * - settling_summing (C2 = 16, 64 units)
-     - 0.0103 and 0.001, 0.0115 and 0, 0.0164 and 0.002 mV
+     - 0.0102 and 0.001, 0.0115 and 0.001, 0.0164 and 0.002 mV
      - at most 0.5 mV
      - schematic
    * - pixel_gain_sigma
-     - 0.201 % at tt, 30 mismatch samples
+     - 0.204 % at tt, 30 mismatch samples
      - at most 0.3 %
      - extracted column stage
    * - noise (estimate from .noise plus sampled kT/C)
      - 291, 260, 337 uV rms
-     - at most 800 uV (stretch 400 uV)
+     - at most 800 uV
+     - schematic, extracted wiring of the column stage as loads
+   * - noise_stretch (stretch row, gates nothing)
+     - 291, 260, 337 uV rms
+     - at most 400 uV
      - schematic, extracted wiring of the column stage as loads
    * - stability_column
      - 72.2, 69.1, 73.6 degrees
@@ -295,7 +306,7 @@ are schematics with junction areas and estimated wire loads.
      - at most 5 %
      - schematic
    * - model_agreement (groups 0 to 3)
-     - 1.29, 0.538, 0.539, 0.539 mV; 1.40, 0.587, 0.589, 0.589 mV; 1.16, 0.466, 0.468, 0.468 mV
+     - 0.280, 0.046, 0.048, 0.047 mV; 0.323, 0.058, 0.059, 0.060 mV; 0.452, 0.059, 0.061, 0.059 mV
      - at most 4 mV
      - model against the whole tile in test mode, extracted column stages
    * - sequencer_bench
@@ -319,7 +330,7 @@ are schematics with junction areas and estimated wire loads.
      - at least 0
      - stock OpenROAD flow, slow and fast corners, 5% derate
    * - sr2_lead (project row)
-     - 10.8, 12.2, 10.0 ns
+     - 10.70, 12.04, 9.96 ns
      - at least 5 ns
      - schematic drivers and sequencer
    * - switch_sequence (project row)
@@ -327,7 +338,7 @@ are schematics with junction areas and estimated wire loads.
      - 0
      - schematic drivers and sequencer
    * - bank_tie_gap (project row)
-     - 2.19, 2.28, 2.21 ns
+     - 2.19, 2.25, 2.20 ns
      - at least 1 ns
      - schematic
    * - summing_gain (project row)
@@ -341,13 +352,13 @@ are schematics with junction areas and estimated wire loads.
 
 The model_agreement figure is the worst of conversion A, conversion B and B - A over the group's four
 patterns, model against transistors, at VTEST = 1.6 V. Group 0 is the worst at every corner, through
-conversion B of the two level-2 details with -1 rows (indices 2 and 3). Their -1 rows take VTEST in the
-T2 step and are read 0.5 us later than the pixel runs sample them, which is the likely cause; no run has
-isolated it.
-On the drawn column stage alone, signoff/column_amp.toml gives DRC 0 errors, an LVS
-match and an area of 25,444 um2. Its column_linearity row stays open under a 'tool:' row of
-signoff/pending, because signoff fails a row whose bench instantiates cells without a layout; the item
-with the extracted stage stands in (0.0273, 0.0162, 0.0455 mV).
+conversion B of LL and of index 1, whose reads swing WOUT furthest. The model takes a reset table for
+each number of rows reset at once, because the rows whose reset opens together kick their drains.
+
+On the drawn column stage alone, signoff/column_amp.toml gives DRC 0 errors, an LVS match with 81 devices
+and 12 ports, an area of 25,444 um2 and the column_linearity row above, on a bench that holds only the
+extracted stage: its plates are driven through the pixel follower's output impedance (84.34, 72.75 and
+98.52 kohm at tt, ss_cold and ff_hot, from a pixel run) and its output drives one summing input.
 
 The offset sigmas are the spread of one stage's output with no signal, before any correction. Without
 mismatch, the offset of each coefficient is the test-mode fit's offset in the next section.
@@ -415,8 +426,8 @@ Plots
 .. image:: readout_tt.png
    :alt: the sixteen coefficients of the test image at tt beside the equation
 
-The sixteen coefficients of the tile bench's test image at tt, beside the equation (a tile run at tt on
-commit e452f07, scripts/plot_readout.py).
+The sixteen coefficients of the tile bench's test image at tt, beside the equation, with extracted
+column stages (the tile run at tt of ``bash .ci/run`` on commit 6b4ee4f, drawn by scripts/plot_readout.py).
 
 .. image:: column_linearity.png
    :alt: column stage output against the summed pixel swing at tt, with its deviation from the best-fit line

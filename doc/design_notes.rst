@@ -259,8 +259,8 @@ Both long decks now set ``.option method=trap reltol=1e-4`` and ``xtrtol`` 20. W
 ====================  ========================  ========================  ==========================================
 deck and corner       reference iterations      chosen iterations         largest change of a figure
 ====================  ========================  ========================  ==========================================
-tile, tt              154,277 (3,144 s)         78,340 (1,285 s)          coefficient error 0.003 mV
-tile, ss_cold         159,531 (3,242 s)         79,244 (1,294 s)          coefficient error 0.005 mV
+tile, tt              154,277 (3,144 s)         79,244 (1,294 s)          coefficient error 0.003 mV
+tile, ss_cold         159,531 (3,242 s)         78,340 (1,285 s)          coefficient error 0.005 mV
 model, tt, group 0    93,452 (1,590 s)          49,684 (926 s)            B of index 1 by 0.111 mV
 model, tt, groups 1-3 92,365 to 93,506          49,228 to 49,350          0.0067 mV
 model, ss_cold, 0     96,604 (1,652 s)          49,129 (930 s)            B of index 1 by 0.143 mV

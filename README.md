@@ -86,12 +86,13 @@ The drawn-bench figures come from `signoff run signoff/column_amp.toml` on commi
 
 The datasheet, doc/datasheet.rst, has every row of the specification with its figure at each corner, its source (model, schematic or extracted layout) and its run, the test-mode timing and fit, the crossed corners and the plots.
 
-In `bash .ci/run` on a clean clone of commit ae3fa77 with an empty HOME (80 min 12 s on 8 cores, 549 min of CPU), `signoff run` ended in SIGNOFF PASS on signoff/fourhaar.toml, with every row met and all six planted faults caught, and in SIGNOFF OPEN on signoff/column_amp.toml, whose column_linearity row then held schematic pixels that signoff could not judge. That row now has a bench of its own (see Linearity of the drawn stage), and `signoff run signoff/column_amp.toml` ends in SIGNOFF PASS with nothing pending.
+In `bash .ci/run` on a clean clone of commit 6b4ee4f with an empty HOME (33 min 17 s on 8 cores, 235 min of user CPU and 2 min of system CPU), `signoff run` ended in SIGNOFF PASS on signoff/column_amp.toml, with its layout fault caught, and in SIGNOFF PASS on signoff/fourhaar.toml, with all 21 rows met and all six planted faults caught. signoff/pending holds no row.
 
 | row | tt, ss_cold, ff_hot | limit |
 | --- | --- | --- |
 | coefficient_error (whole tile, extracted column stages) | 0.85, 1.15, 0.50 mV | at most 8 mV |
-| model_agreement (worst of four pattern groups) | 1.29, 1.40, 1.16 mV | at most 4 mV |
+| model_agreement (worst of four pattern groups) | 0.28, 0.32, 0.45 mV | at most 4 mV |
+| column_linearity (drawn stage alone, column_amp.toml) | 0.0339, 0.0184, 0.0461 mV | at most 4 mV |
 | power at 3.3 V and 27 C | 1.31 mW | at most 2.2 mW |
 | noise (estimate from .noise) | 291, 260, 337 uV | at most 800 uV |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 |
@@ -99,7 +100,7 @@ In `bash .ci/run` on a clean clone of commit ae3fa77 with an empty HOME (80 min 
 
 ![Sixteen coefficients at tt](doc/readout_tt.png)
 
-The image is a tt tile run on commit e452f07, with each coefficient beside the equation.
+The image is the tt tile run of that CI run, with extracted column stages, each coefficient beside the equation.
 
 ## Bench run times
 
@@ -107,8 +108,8 @@ Each bench's `minutes` is at least three times its time alone. The times are use
 
 | bench | runs per corner | time of one run | slowest | minutes |
 | --- | --- | --- | --- | --- |
-| tile | 1 | 39 min 34 s at tt, extracted column stage (`signoff sim tile --corner tt`) | tt | 120 |
-| model | 4 (pattern groups) | 22 min 39 s at ss_cold group 1 and 22 min 53 s at ff_hot group 2 (commit ac08261); the tile part of group 0 at tt took 23 min 55 s | tt | 100 |
+| tile | 1 | 12 min 44 s of transient analysis at tt in the CI run above, 79,244 Newton iterations | ff_hot, 13 min 42 s | 120 |
+| model | 4 (pattern groups) | test-mode tile deck 7 min 41 s to 8 min 9 s of transient analysis at tt in the CI run, about 49,500 iterations each, plus the block decks (pixel deck about 2 min 17 s) | ff_hot, 10 min 14 s for the tile deck | 100 |
 | column_linearity | 1 | 33 s at tt | ss_cold, 36 s | 5 |
 | column_linearity in column_amp.toml | 1 | 14 s at tt (`signoff sim signoff/column_amp.toml column_linearity --corner tt`) | ss_cold, 16 s | 2 |
 | settle_column | 2 (C1 settings) | 9 s and 11 s at tt | ss_cold C1 = 4, 15 s | 5 |
@@ -124,7 +125,7 @@ Each bench's `minutes` is at least three times its time alone. The times are use
 | flow | 1 (no corner) | 3 min 42 s wall, 4 min 33 s of CPU on 2 cores | | 20 |
 | column_amp.toml, whole run | | 30 s wall, 1 min 11 s of CPU (DRC 17 s) | | |
 
-The whole CI run takes about 80 minutes on 8 cores, far over the 30 minutes it aims at. The three tile runs take about 40 minutes each and the twelve model runs about 23 minutes each, together about 400 of the 549 CPU minutes. The locked model_agreement row asks for all twelve, each a 27 us transistor run of the tile in test mode, and this machine takes about 0.9 minute of CPU per simulated microsecond of the tile. The planted faults rerun their benches at each corner one after another (11 minutes, mostly the drivers bench).
+The whole CI run took 33 min 17 s on 8 cores and 237 minutes of CPU, within the 40 minutes it must keep and over the 30 it aims at. The spec check took 29 min 13 s and the six planted faults 3 min 26 s. The two long decks run on the trapezoidal rule at reltol 1e-4 with a looser time-step tolerance, and each block bench on the loosest setting that moved none of its figures by more than a tenth of its margin, which halves their Newton iterations; doc/design_notes.rst has the settings table with its runs. The locked model_agreement row still asks for twelve 27 us transistor runs of the tile in test mode, now about 8 to 10 minutes each.
 
 ## Running
 
