@@ -126,22 +126,22 @@ The plan of the tile was reviewed before any design work by reviewers who had on
      - column_amp.toml ran its column_linearity row on a bench with schematic pixels, a schematic bias network and schematic switches. signoff judges a kind-analog row only on drawn cells, so the row could never pass there.
      - serious
      - benches/column_linearity_drawn.sp holds the extracted column stage alone. Its plates are driven through the pixel follower's output impedance (72.75, 84.34 and 98.52 kohm at ss_cold, tt and ff_hot, from ``signoff sim records/pixel_drive.toml pixel_drive``), its bias input takes 10 uA, and its output drives one summing input (four units behind a switch of kit devices sized as the transmission gate). fourhaar's column_linearity row keeps the schematic pixels.
-     - ``signoff run signoff/column_amp.toml``: SIGNOFF PASS, 0.0339, 0.0184 and 0.0461 mV at tt, ss_cold and ff_hot, LVS match, the layout fault caught (commit b6aa2dd). @CI23@
+     - ``signoff run signoff/column_amp.toml``: SIGNOFF PASS, 0.0339, 0.0184 and 0.0461 mV at tt, ss_cold and ff_hot, LVS match, the layout fault caught (commit b6aa2dd). ``bash .ci/run`` on a clean clone of commit 6b4ee4f gave the same figures and SIGNOFF PASS.
    * - 24
      - CI took 80 minutes on 8 cores and 549 minutes of CPU. Three tile runs and twelve test-mode tile runs made up about 400 of them, each on gear integration at reltol 1e-4 with about four Newton iterations a time point.
      - serious
      - The two long decks run on the trapezoidal rule at reltol 1e-4 with ``xtrtol`` 20, which takes half the iterations and lands within 0.001 mV of a run at reltol 3e-5 on conversion B of LL, where the reference is 0.06 mV away. The tile's readout starts 2 us earlier. The summing deck is grounded through 1 mohm in place of a 0 V source, whose branch current failed Newton's current test at most time points (52,551 iterations became 21,407). The settings table with every run is in the design notes.
-     - @CI24@
+     - ``bash .ci/run`` on a clean clone of commit 6b4ee4f with an empty HOME: 33 min 17 s on 8 cores, 237 min of CPU, both configurations SIGNOFF PASS, every row met and all six faults caught. Conversion B of index 1 in group 0 moved by 0.111 mV (tt) and 0.143 mV (ss_cold) against the reference setting, over the 0.1 mV allowed to a read, as the design notes record.
    * - 25
      - The planted fault delay_cell_short_channel reran the drivers bench, about five minutes a corner, at three corners one after another.
      - minor
-     - @FIX25@
-     - @CI25@
+     - The drivers bench runs on gear at reltol 1e-3 with a 100 ns step cap, which moved sr2_lead by 0.21 ns at most and bank_tie_gap by 0.02 ns, and now takes about 1.5 minutes a corner. The fault stays aimed at sr2_lead on it.
+     - The patched copy reads sr2_lead 1.831 ns at tt against its minimum of 5 ns. In the CI run of commit 6b4ee4f all six faults were caught in 3 min 26 s.
    * - 26
      - The model read group 0 1.29 mV off at tt against 0.54 mV for groups 1 to 3, on conversion B of indices 2 and 3.
      - minor
      - The reset switches of the rows that open together kick their drain line, and each photodiode on it keeps part of the kick. Every drain carries one pixel of each row, so the reset level depends on how many rows are reset at once (2.3391, 2.3354 and 2.3341 V on the photodiode for four, two and one rows at tt, in a diagnostic run of the test-mode deck). The pixel deck had one drain and matched four rows only. It is now a 4 x 4 array that runs the held reset with four, two and one rows, and the model takes the table of the rows it resets together.
-     - Model bench at the reference setting (commit 15ccff3): group 0 0.2736 mV at tt, 0.2843 mV at ss_cold and 0.318 mV at ff_hot, group 1 0.0455 mV at tt. @CI26@
+     - Model bench at the reference setting (commit 15ccff3): group 0 0.2736 mV at tt, 0.2843 mV at ss_cold and 0.318 mV at ff_hot, group 1 0.0455 mV at tt. In the CI run of commit 6b4ee4f, on the chosen setting of the test-mode deck: group 0 0.280, 0.323 and 0.452 mV at tt, ss_cold and ff_hot, groups 1 to 3 0.061 mV at most.
    * - 27
      - The datasheet did not name the stretch rows column_linearity_stretch and noise_stretch.
      - minor
@@ -151,7 +151,7 @@ The plan of the tile was reviewed before any design work by reviewers who had on
      - ``make readout`` stopped at once on a fresh clone, because it built the netlists and the sequencer but not the column stage's layout, and the readout plot came from the first cut with schematic column stages.
      - serious (for a new user)
      - Every target that runs a bench depends on one list, read from the configurations and netlists, of everything they take from build/, and every layout script has one pattern rule, so a drawn block named later is built too. The plot comes from a tile run of the current design and names it.
-     - ``make -n readout`` on a fresh clone lists Magic, xschem and Icarus before the bench. @CI28@
+     - ``make -n readout`` on a fresh clone lists Magic, xschem and Icarus before the bench. The readout plot is the tt tile run of the CI run of commit 6b4ee4f.
    * - 29
      - An image and a VTEST level that no bench uses read within 1.062 mV and 1.505 mV at ss_cold.
      - record
