@@ -63,7 +63,7 @@ The four Cpix units, the four fixed C1 units and the twelve switched C1 units fo
 | DRC (kit KLayout deck) | 0 errors | same run |
 | LVS | match, 81 devices and 12 ports | same run |
 | extracted wiring | 784 fF | same layout, `signoff run signoff/column_amp.toml` during the layout work |
-| gain, extracted against schematic | 0.249836 against 0.250007 at tt (-0.07 %), within 0.072 % at ss_cold and ff_hot | `signoff sim signoff/column_amp.toml column_linearity` with and without `--schematic` |
+| gain, extracted against schematic | 0.249836 against 0.250007 at tt (-0.07 %), within 0.072 % at ss_cold and ff_hot | `signoff sim signoff/column_amp.toml column_linearity` with and without `--schematic`, run while that bench still held schematic pixels |
 | offset at Vamp, extracted against schematic | -0.082 against -0.054 mV at tt, within 0.1 mV at ss_cold and ff_hot | same runs |
 
 signoff/column_amp.toml signs off the drawn stage alone (DRC, LVS, extraction, its locked column_linearity row and the planted layout fault, a C1 unit wired to a pixel line, which LVS catches). In signoff/fourhaar.toml column_amp carries its layout, so every bench that instantiates column_amp simulates the extracted netlist. The stability and noise benches build the column stage from its schematic parts, because stability breaks the loop inside the stage and the noise terms are found by device name. Both add the extracted wiring of the drawn stage to AC ground (78 fF on the column line, 243 fF on the output) as loads.
