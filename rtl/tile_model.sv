@@ -177,10 +177,11 @@ module tile_model (
         continue;
       end
       table_number = -1;
-      for (int t = 0; t < RESET_TABLES; t++)
-        if (point_number(name, table_stem(t)) >= 0) table_number = t;
+      for (int t = 0; t < RESET_TABLES && table_number < 0; t++) begin
+        point = point_number(name, table_stem(t));
+        if (point >= 0) table_number = t;
+      end
       if (table_number >= 0) begin
-        point = point_number(name, table_stem(table_number));
         if (vint_given[table_number][point])
           $fatal(1, "tile_model: %s:%0d: %s is set twice", path, line_number, name);
         vint_given[table_number][point]   = 1'b1;
