@@ -32,6 +32,7 @@ NEEDED = ["v(phi1)", "v(valid)", "v(conv_b)", "v(wout)", "v(vref)", "v(vaps)"] \
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 READ = re.compile(r"^read index=(\d+) conv_b=([01]) wout_v=(\S+)$")
+COSIM = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
 
 
 class BenchError(Exception):
@@ -44,12 +45,27 @@ def log(message):
 
 # Simulation decks
 
+def link_cosim(folder, text):
+    """Point each co-simulation at a link in the run folder, as signoff does for a plain deck.
+
+    ngspice lowercases the strings of a .model card, so an absolute path with capitals in it
+    (a temporary clone, say) names no file, and the sequencer never starts.
+    """
+    def relink(match):
+        target = os.path.join(ROOT, match.group(1))
+        link = os.path.join(folder, os.path.basename(target).lower())
+        if not os.path.lexists(link):
+            os.symlink(target, link)
+        return f'sim_args=["./{os.path.basename(link)}"]'
+    return COSIM.sub(relink, text)
+
+
 def upper_levels(folder, names):
     """Copy the hand-written levels above the cells into the run folder, with $ROOT filled in."""
     paths = []
     for name in names:
         with open(os.path.join(ROOT, "spice", f"{name}.spice")) as handle:
-            text = handle.read().replace("$ROOT", ROOT)
+            text = link_cosim(folder, handle.read()).replace("$ROOT", ROOT)
         path = os.path.join(folder, f"{name}.spice")
         with open(path, "w") as handle:
             handle.write(text)

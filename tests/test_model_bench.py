@@ -239,3 +239,21 @@ def test_parse_figures_reads_echo_lines():
     assert figures["vaps_v"] == pytest.approx(1.47612)
     assert figures["meas_x"] == pytest.approx(0.7984817)
     assert "bad" not in figures
+
+
+def test_cosim_points_at_a_lowercase_link_in_the_run_folder(tmp_path):
+    line = '.model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/Sequencer.vvp"] delay=0.3n\n'
+    text = model_bench.link_cosim(str(tmp_path), "* level\n" + line)
+    assert 'sim_args=["./sequencer.vvp"]' in text
+    assert "$ROOT" not in text
+    link = tmp_path / "sequencer.vvp"
+    assert link.is_symlink()
+    assert str(link.readlink()) == f"{model_bench.ROOT}/build/rtl/Sequencer.vvp"
+
+
+def test_upper_levels_leave_no_absolute_cosim_path(tmp_path):
+    (path,) = model_bench.upper_levels(str(tmp_path), ["control"])
+    text = open(path).read()
+    assert 'sim_args=["./sequencer.vvp"]' in text
+    assert f"{model_bench.ROOT}/build/rtl" not in text
+    assert (tmp_path / "sequencer.vvp").is_symlink()
