@@ -317,3 +317,7 @@ Group 0 of the model bench read 1.29 mV off at tt, and groups 1 to 3 read 0.54 m
 Drawn column stage on its own bench
 -----------------------------------
 The drawn stage's linearity bench drives each plate through the pixel follower's output impedance. Three things were met on the way. Removing the OTA and transmission gate cells from column_amp.toml gave "SIGNOFF ERROR: the schematic of column_amp has no .subckt ota", because LVS reads those leaves from the other cells, so they stay listed as the stage's schematic leaves. A pixel whose photodiode is held by a DC source misses its reset's injection and leaves the plate 18 to 29 mV below the tile's dark level, so the dark levels come from the schematic-pixel bench, and the follower impedance, which moves by under 0.5% per 0.1 V, from a pixel run (``signoff sim records/pixel_drive.toml pixel_drive``). The offset depends on the plate's source impedance, because opening SR1 kicks the plate at the instant the script samples it: at tt it read -0.852 mV through 745 ohm, -0.362 mV through 84 kohm and -0.274 mV through 200 kohm, while the linearity read 0.0335, 0.0339 and 0.0325 mV. Offsets from this bench are therefore not compared with the schematic-pixel bench's.
+
+Sequencer path lowercased
+-------------------------
+A CI run in a clone under a temporary folder with capitals in its name (``mktemp -d``) stalled in the model bench. ngspice lowercases the strings of a .model card, so the sequencer path that the bench wrote into its copy of spice/control.spice named no file ("Unable to open input file"). d_cosim then started with no sequencer ("mismatched XSPICE/co-simulator input counts: 13/0"), and ngspice waited on it for 37 minutes with 3 s of CPU until the run was stopped. Decks that signoff writes link the sequencer into the run folder under a lowercase name, which is why the tile bench ran. The model bench now does the same: its copies of the upper levels point the co-simulation at ./sequencer.vvp, a link in the run folder. Earlier CI runs passed only because their clone paths were lowercase.
