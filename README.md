@@ -86,7 +86,7 @@ The drawn-bench figures come from `signoff run signoff/column_amp.toml` on commi
 
 The datasheet, doc/datasheet.rst, has every row of the specification with its figure at each corner, its source (model, schematic or extracted layout) and its run, the test-mode timing and fit, the crossed corners and the plots.
 
-In `bash .ci/run` on a clean clone of commit 6b4ee4f with an empty HOME (33 min 17 s on 8 cores, 235 min of user CPU and 2 min of system CPU), `signoff run` ended in SIGNOFF PASS on signoff/column_amp.toml, with its layout fault caught, and in SIGNOFF PASS on signoff/fourhaar.toml, with all 21 rows met and all six planted faults caught. signoff/pending holds no row.
+In `bash .ci/run` on a clean clone of commit 6b4ee4f with an empty HOME (33 min 17 s on 8 cores, 235 min of user CPU and 2 min of system CPU), `signoff run` ended in SIGNOFF PASS on signoff/column_amp.toml, with its layout fault caught, and in SIGNOFF PASS on signoff/fourhaar.toml, with all 21 rows met and all six planted faults caught. signoff/pending holds no row. The same command on a fresh clone of commit dae8312, in a temporary folder whose name has capitals, gave identical figures in spec/values.csv in 32 min 22 s (231 min of user CPU).
 
 | row | tt, ss_cold, ff_hot | limit |
 | --- | --- | --- |
