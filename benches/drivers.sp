@@ -43,6 +43,10 @@ rcoef0 coef0_source coef0 100
 rcoef1 coef1_source coef1 100
 rcoef2 coef2_source coef2 100
 rcoef3 coef3_source coef3 100
+rmode0 mode0 0 100
+rmode1 mode1 0 100
+rsck sck 0 100
+rsdi sdi 0 100
 rgain1 gain1_source gain1 100
 rgain2 gain2_source gain2 100
 
@@ -54,11 +58,11 @@ rvaps vaps_source vaps 50
 rvref vref_source vref 50
 rvrst vrst_source vrst 50
 
-xctl phi1 phi2 rst_n start expose test coef0 coef1 coef2 coef3 all_in gain1 gain2
+xctl phi1 phi2 rst_n start expose test coef0 coef1 coef2 coef3 all_in gain1 gain2 mode0 mode1 sck sdi
 + rs0 rs1 rs2 rs3 rst0_b rst1_b rst2_b rst3_b
 + dsel0 dsel0_b dsel1 dsel1_b dsel2 dsel2_b dsel3 dsel3_b sr1 sr1_b sr2 sr2_b
 + csa0 csa0_b csa1 csa1_b csa2 csa2_b csa3 csa3_b csb0 csb0_b csb1 csb1_b csb2 csb2_b csb3 csb3_b
-+ g1 tie1 g2 tie2 valid index0 index1 index2 index3 conv_b vdd vddd 0 control
++ g1 tie1 g2 tie2 valid index0 index1 index2 index3 conv_b flag vdd vddd 0 control
 
 * Model a row line with its four row-switch gates
 .subckt row_load line vaps vss

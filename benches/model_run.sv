@@ -7,6 +7,8 @@ module model_run;
   logic       phi1 = 1'b0, phi2 = 1'b0, rst_n, start = 1'b0, expose = 1'b0;
   logic       test = 1'b0, all = 1'b1, gain1 = 1'b1, gain2 = 1'b1;
   logic [3:0] coef = 4'd0;
+  logic [1:0] mode = 2'd0;
+  logic       sck = 1'b0, sdi = 1'b0, flag;
   real        vref, vaps, vrst, vtest;
   real        light [0:15];
   logic       valid, conv_b;

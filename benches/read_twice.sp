@@ -101,11 +101,15 @@ rcoef1 coef1_s coef1 1k
 vcoef2 coef2_s vss pwl(0 0 {t_all} 0 {t_all+2n} {vddd})
 rcoef2 coef2_s coef2 1k
 rcoef3 coef3 vss 1k
+rmode0 mode0 vss 1k
+rmode1 mode1 vss 1k
+rsck sck vss 1k
+rsdi sdi vss 1k
 
 * Tile, with 1 pF of the next stage on WOUT
 xtile pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ wout valid index0 index1 index2 index3 conv_b
-+ phi1 phi2 rst_n start expose test coef0 coef1 coef2 coef3 all_in gain1 gain2
++ wout valid index0 index1 index2 index3 conv_b flag
++ phi1 phi2 rst_n start expose test coef0 coef1 coef2 coef3 all_in gain1 gain2 mode0 mode1 sck sdi
 + ibias vref vrst vaps vtest vdd vddd vss tile
 cload wout vss 1p
 cvalid valid vss 20f
@@ -114,6 +118,7 @@ cindex1 index1 vss 20f
 cindex2 index2 vss 20f
 cindex3 index3 vss 20f
 cconv_b conv_b vss 20f
+cflag flag vss 20f
 
 .control
 set num_threads=1

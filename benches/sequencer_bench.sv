@@ -14,6 +14,8 @@ module sequencer_bench;
   logic       phi1 = 1'b0, phi2 = 1'b0, rst_n, start = 1'b0, expose = 1'b0;
   logic       test = 1'b0, all = 1'b0, gain1 = 1'b1, gain2 = 1'b1;
   logic [3:0] coef = 4'd0;
+  logic [1:0] mode = 2'd0;
+  logic       sck = 1'b0, sdi = 1'b0, flag;
   real        vref = VREF, vaps = VAPS, vrst = VRST, vtest = 1.9;
   real        light [0:15];
   logic       valid, conv_b;

@@ -10,6 +10,8 @@ module sequencer_reset;
   logic       phi1 = 1'b0, phi2 = 1'b0, rst_n = 1'bx;
   logic       start = 1'b0, expose = 1'b0, test = 1'b1, all = 1'b1, gain1 = 1'b0, gain2 = 1'b1;
   logic [3:0] coef = 4'd5;
+  logic [1:0] mode = 2'd0;
+  logic       sck = 1'b0, sdi = 1'b0, flag;
   logic [3:0] rs, rst, dsel, csa, csb, index;
   logic       sr1, sr2, g1, g2, valid, conv_b;
 

@@ -13,6 +13,9 @@ module sequencer (
     input  logic       all,
     input  logic       gain1,
     input  logic       gain2,
+    input  logic [1:0] mode,
+    input  logic       sck,
+    input  logic       sdi,
     output logic [3:0] rs,
     output logic [3:0] rst,
     output logic [3:0] dsel,
@@ -24,7 +27,8 @@ module sequencer (
     output logic       g2,
     output logic       valid,
     output logic [3:0] index,
-    output logic       conv_b
+    output logic       conv_b,
+    output logic       flag
 );
 
   // Conversion phases A to D, Gray coded among themselves, and the test-mode resets (R before
@@ -43,25 +47,77 @@ module sequencer (
   localparam logic [1:0] P = 2'b01;
   localparam logic [1:0] M = 2'b10;
 
-  // Pattern table, rows 3..0 then columns 3..0
-  function automatic logic [15:0] weights(input logic [3:0] pattern);
+  // Readout modes
+  localparam logic [1:0] MODE_HAAR   = 2'd0;
+  localparam logic [1:0] MODE_WALSH  = 2'd1;
+  localparam logic [1:0] MODE_LOADED = 2'd2;
+
+  // Haar patterns, rows 3..0 then columns 3..0
+  function automatic logic [15:0] haar(input logic [3:0] pattern);
     case (pattern)
-      4'd0:    weights = {P, P, P, P, P, P, P, P};
-      4'd1:    weights = {P, P, P, P, M, M, P, P};
-      4'd2:    weights = {M, M, P, P, P, P, P, P};
-      4'd3:    weights = {M, M, P, P, M, M, P, P};
-      4'd4:    weights = {Z, Z, M, P, Z, Z, P, P};
-      4'd5:    weights = {Z, Z, P, P, Z, Z, M, P};
-      4'd6:    weights = {Z, Z, M, P, Z, Z, M, P};
-      4'd7:    weights = {Z, Z, M, P, P, P, Z, Z};
-      4'd8:    weights = {Z, Z, P, P, M, P, Z, Z};
-      4'd9:    weights = {Z, Z, M, P, M, P, Z, Z};
-      4'd10:   weights = {M, P, Z, Z, Z, Z, P, P};
-      4'd11:   weights = {P, P, Z, Z, Z, Z, M, P};
-      4'd12:   weights = {M, P, Z, Z, Z, Z, M, P};
-      4'd13:   weights = {M, P, Z, Z, P, P, Z, Z};
-      4'd14:   weights = {P, P, Z, Z, M, P, Z, Z};
-      default: weights = {M, P, Z, Z, M, P, Z, Z};
+      4'd0:    haar = {P, P, P, P, P, P, P, P};
+      4'd1:    haar = {P, P, P, P, M, M, P, P};
+      4'd2:    haar = {M, M, P, P, P, P, P, P};
+      4'd3:    haar = {M, M, P, P, M, M, P, P};
+      4'd4:    haar = {Z, Z, M, P, Z, Z, P, P};
+      4'd5:    haar = {Z, Z, P, P, Z, Z, M, P};
+      4'd6:    haar = {Z, Z, M, P, Z, Z, M, P};
+      4'd7:    haar = {Z, Z, M, P, P, P, Z, Z};
+      4'd8:    haar = {Z, Z, P, P, M, P, Z, Z};
+      4'd9:    haar = {Z, Z, M, P, M, P, Z, Z};
+      4'd10:   haar = {M, P, Z, Z, Z, Z, P, P};
+      4'd11:   haar = {P, P, Z, Z, Z, Z, M, P};
+      4'd12:   haar = {M, P, Z, Z, Z, Z, M, P};
+      4'd13:   haar = {M, P, Z, Z, P, P, Z, Z};
+      4'd14:   haar = {P, P, Z, Z, M, P, Z, Z};
+      default: haar = {M, P, Z, Z, M, P, Z, Z};
+    endcase
+  endfunction
+
+  // Walsh sequences in sequency order, elements 3..0
+  function automatic logic [7:0] walsh_sequence(input logic [1:0] sequency);
+    case (sequency)
+      2'd0:    walsh_sequence = {P, P, P, P};
+      2'd1:    walsh_sequence = {M, M, P, P};
+      2'd2:    walsh_sequence = {P, M, M, P};
+      default: walsh_sequence = {M, P, M, P};
+    endcase
+  endfunction
+
+  // Walsh pattern 4p + q: rows follow w_p and columns w_q
+  function automatic logic [15:0] walsh(input logic [3:0] pattern);
+    logic [1:0] row_sequency, column_sequency;
+    {row_sequency, column_sequency} = pattern;
+    walsh = {walsh_sequence(row_sequency), walsh_sequence(column_sequency)};
+  endfunction
+
+  // Loaded pattern from its masks {row plus, row minus, column plus, column minus}. A row or
+  // column with both bits set reads as weight 0.
+  function automatic logic [15:0] loaded(input logic [15:0] masks);
+    for (int k = 0; k < 4; k++) begin
+      loaded[8+2*k +: 2] = {masks[8+k] & ~masks[12+k], masks[12+k] & ~masks[8+k]};
+      loaded[2*k +: 2]   = {masks[k] & ~masks[4+k], masks[4+k] & ~masks[k]};
+    end
+  endfunction
+
+  // Swap +1 and -1 everywhere, which leaves the product of row and column weights unchanged
+  function automatic logic [15:0] negated(input logic [15:0] codes);
+    for (int k = 0; k < 8; k++) negated[2*k +: 2] = {codes[2*k], codes[2*k+1]};
+  endfunction
+
+  function automatic int minus_rows(input logic [15:0] codes);
+    minus_rows = 0;
+    for (int k = 0; k < 4; k++)
+      if (codes[8+2*k +: 2] == M) minus_rows++;
+  endfunction
+
+  // Weights of a pattern in the latched mode
+  function automatic logic [15:0] weights(input logic [1:0] which, input logic [3:0] pattern,
+                                           input logic [15:0] loaded_codes);
+    case (which)
+      MODE_HAAR:  weights = haar(pattern);
+      MODE_WALSH: weights = walsh(pattern);
+      default:    weights = loaded_codes;
     endcase
   endfunction
 
@@ -75,6 +131,8 @@ module sequencer (
   logic [3:0]  pattern, coef_latched;
   logic        all_latched, test_latched, gain1_latched, gain2_latched;
   logic [15:0] current;
+  logic [1:0]  mode_latched;
+  logic [15:0] masks, loaded_latched, loaded_next;
 
   logic        start_rise, expose_rise, busy, frame_reset, accept;
   logic        next_active, next_test, to_signal;
@@ -88,7 +146,19 @@ module sequencer (
   assign expose_rise = expose_sync & ~expose_prev;
   assign frame_reset = reset_pending | expose_rise;
   assign busy        = frame_reset | resetting | request | active;
-  assign accept      = start_rise & ~busy;
+  assign accept      = start_rise & ~busy & (mode != 2'd3);
+
+  // Shift the loaded pattern in on SCK, first bit into the row plus mask's bit 3
+  always_ff @(posedge sck or negedge rst_n)
+    if (!rst_n) masks <= '0;
+    else masks <= {masks[14:0], sdi};
+
+  // Keep at most two rows of weight -1 by negating the pattern, so that no column stage swings
+  // past its budgeted output range
+  always_comb begin
+    loaded_next = loaded(masks);
+    if (minus_rows(loaded_next) > 2) loaded_next = negated(loaded_next);
+  end
 
   // Choose the conversion that begins after D. A test pattern goes from its reset sample
   // to its signal sample, and ALL reads from COEF through 15.
@@ -109,7 +179,7 @@ module sequencer (
       next_pattern = pattern + 4'd1;
     end
     next_test    = next_active && !to_signal && test_latched;
-    next_weights = next_active ? weights(next_pattern) : '0;
+    next_weights = next_active ? weights(mode_latched, next_pattern, loaded_latched) : '0;
   end
 
   // Rows and columns of the current pattern by weight
@@ -143,6 +213,9 @@ module sequencer (
       current       <= '0;
       coef_latched  <= 4'd0;
       all_latched   <= 1'b0;
+      mode_latched  <= MODE_HAAR;
+      loaded_latched <= '0;
+      flag          <= 1'b0;
       test_latched  <= 1'b0;
       gain1_latched <= 1'b1;
       gain2_latched <= 1'b1;
@@ -171,11 +244,15 @@ module sequencer (
       expose_sync <= expose;
       expose_prev <= expose_sync;
 
-      // Latch the readout settings
+      // Latch the readout settings. The loaded pattern reads once, as index 0.
       if (accept) begin
-        request       <= 1'b1;
-        all_latched   <= all;
-        coef_latched  <= coef;
+        request        <= 1'b1;
+        mode_latched   <= mode;
+        loaded_latched <= loaded_next;
+        flag           <= mode == MODE_LOADED
+                          && ((masks[15:12] & masks[11:8]) != '0 || (masks[7:4] & masks[3:0]) != '0);
+        all_latched   <= all && mode != MODE_LOADED;
+        coef_latched  <= mode == MODE_LOADED ? 4'd0 : coef;
         test_latched  <= test;
         gain1_latched <= gain1;
         gain2_latched <= gain2;

@@ -5,12 +5,12 @@
 // Keep one input and one output vector. Element 0 of each is the first
 // node in the d_cosim port list.
 module sequencer_cosim (
-    input  logic [0:12] inputs,
-    output logic [0:29] outputs
+    input  logic [0:16] inputs,
+    output logic [0:30] outputs
 );
 
   logic [3:0] rs, rst, dsel, csa, csb, index;
-  logic       sr1, sr2, g1, g2, valid, conv_b;
+  logic       sr1, sr2, g1, g2, valid, conv_b, flag;
 
   sequencer core (
       .phi1  (inputs[0]),
@@ -23,6 +23,9 @@ module sequencer_cosim (
       .all   (inputs[10]),
       .gain1 (inputs[11]),
       .gain2 (inputs[12]),
+      .mode  ({inputs[14], inputs[13]}),
+      .sck   (inputs[15]),
+      .sdi   (inputs[16]),
       .rs    (rs),
       .rst   (rst),
       .dsel  (dsel),
@@ -34,7 +37,8 @@ module sequencer_cosim (
       .g2    (g2),
       .valid (valid),
       .index (index),
-      .conv_b(conv_b)
+      .conv_b(conv_b),
+      .flag  (flag)
   );
 
   // Least significant bit first, as the SPICE subcircuit lists them
@@ -45,6 +49,6 @@ module sequencer_cosim (
                     csa[0], csa[1], csa[2], csa[3],
                     csb[0], csb[1], csb[2], csb[3],
                     g1, g2, valid,
-                    index[0], index[1], index[2], index[3], conv_b};
+                    index[0], index[1], index[2], index[3], conv_b, flag};
 
 endmodule

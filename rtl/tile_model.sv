@@ -13,6 +13,9 @@ module tile_model (
     input  logic       all,
     input  logic       gain1,
     input  logic       gain2,
+    input  logic [1:0] mode,
+    input  logic       sck,
+    input  logic       sdi,
     input  real        vref,
     input  real        vaps,
     input  real        vrst,
@@ -21,6 +24,7 @@ module tile_model (
     output logic       valid,
     output logic [3:0] index,
     output logic       conv_b,
+    output logic       flag,
     output real        wout
 );
 

@@ -329,7 +329,7 @@ def bench(folder, group):
     coef = {f"coef{bit}": (patterns[0] >> bit) & 1 for bit in range(4)}
 
     # Run the tile in test mode
-    write_deck(folder, "tile_test", "tile_test.sp", dict(vtest=VTEST, **coef),
+    write_deck(folder, "tile_test", "tile_test.sp", dict(vtest=VTEST, mode0=0, mode1=0, **coef),
                {"T_DARK": f"{T_DARK:.6g}", "T_END": f"{T_END:.6g}"}, levels=["tile", "summing_amp", "control"])
     tile = run_spice(folder, "tile_test")
     (vaps_set,) = need(tile, ["vaps_v"], "the tile run")

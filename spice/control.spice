@@ -1,10 +1,11 @@
 * fourhaar control path
 
 .subckt control phi1 phi2 rst_n start expose test coef0 coef1 coef2 coef3 all gain1 gain2
++ mode0 mode1 sck sdi
 + rs0 rs1 rs2 rs3 rst0_b rst1_b rst2_b rst3_b
 + dsel0 dsel0_b dsel1 dsel1_b dsel2 dsel2_b dsel3 dsel3_b sr1 sr1_b sr2 sr2_b
 + csa0 csa0_b csa1 csa1_b csa2 csa2_b csa3 csa3_b csb0 csb0_b csb1 csb1_b csb2 csb2_b csb3 csb3_b
-+ g1 tie1 g2 tie2 valid index0 index1 index2 index3 conv_b vdd vddd vss
++ g1 tie1 g2 tie2 valid index0 index1 index2 index3 conv_b flag vdd vddd vss
 
 * Load each input pin with a cell input and its wire, to vss
 c_phi1 phi1 vss 5f
@@ -20,23 +21,31 @@ c_coef3 coef3 vss 5f
 c_all all vss 5f
 c_gain1 gain1 vss 5f
 c_gain2 gain2 vss 5f
+c_mode0 mode0 vss 5f
+c_mode1 mode1 vss 5f
+c_sck sck vss 5f
+c_sdi sdi vss 5f
 
 * Convert the inputs to logic levels
-a_inputs [phi1 phi2 rst_n start expose test coef0 coef1 coef2 coef3 all gain1 gain2]
-+ [phi1_d phi2_d rst_n_d start_d expose_d test_d coef0_d coef1_d coef2_d coef3_d all_d gain1_d gain2_d] input_bridge
+a_inputs [phi1 phi2 rst_n start expose test coef0 coef1 coef2 coef3 all gain1 gain2 mode0 mode1 sck sdi]
++ [phi1_d phi2_d rst_n_d start_d expose_d test_d coef0_d coef1_d coef2_d coef3_d all_d gain1_d gain2_d
++ mode0_d mode1_d sck_d sdi_d] input_bridge
 .model input_bridge adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=0.1n fall_delay=0.1n
 
 * Run the sequencer in Icarus. signoff replaces $ROOT with the project root when it inlines this file.
-a_sequencer [phi1_d phi2_d rst_n_d start_d expose_d test_d coef0_d coef1_d coef2_d coef3_d all_d gain1_d gain2_d]
+a_sequencer [phi1_d phi2_d rst_n_d start_d expose_d test_d coef0_d coef1_d coef2_d coef3_d all_d gain1_d gain2_d
++ mode0_d mode1_d sck_d sdi_d]
 + [rs0_q rs1_q rs2_q rs3_q rst0_q rst1_q rst2_q rst3_q dsel0_q dsel1_q dsel2_q dsel3_q sr1_q sr2_q csa0_q
-+ csa1_q csa2_q csa3_q csb0_q csb1_q csb2_q csb3_q g1_q g2_q valid_q index0_q index1_q index2_q index3_q conv_b_q] sequencer_model
++ csa1_q csa2_q csa3_q csb0_q csb1_q csb2_q csb3_q g1_q g2_q valid_q index0_q index1_q index2_q index3_q conv_b_q flag_q]
++ sequencer_model
 .model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=0.3n
 
 * Drive the logic outputs at VDDD
 a_outputs [rs0_q rs1_q rs2_q rs3_q rst0_q rst1_q rst2_q rst3_q dsel0_q dsel1_q dsel2_q dsel3_q sr1_q sr2_q csa0_q
-+ csa1_q csa2_q csa3_q csb0_q csb1_q csb2_q csb3_q g1_q g2_q valid_q index0_q index1_q index2_q index3_q conv_b_q]
++ csa1_q csa2_q csa3_q csb0_q csb1_q csb2_q csb3_q g1_q g2_q valid_q index0_q index1_q index2_q index3_q conv_b_q flag_q]
 + [rs0_logic rs1_logic rs2_logic rs3_logic rst0_logic rst1_logic rst2_logic rst3_logic dsel0_logic dsel1_logic dsel2_logic dsel3_logic sr1_logic sr2_logic csa0_logic
-+ csa1_logic csa2_logic csa3_logic csb0_logic csb1_logic csb2_logic csb3_logic g1_logic g2_logic valid_logic index0_logic index1_logic index2_logic index3_logic conv_b_logic] output_bridge
++ csa1_logic csa2_logic csa3_logic csb0_logic csb1_logic csb2_logic csb3_logic g1_logic g2_logic valid_logic index0_logic index1_logic index2_logic index3_logic conv_b_logic
++ flag_logic] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=0.1n t_fall=0.1n
 
 * Buffer every output with a kit cell
@@ -70,6 +79,7 @@ x_buf_index1 index1 index1_logic vddd vss sg13g2_buf_2
 x_buf_index2 index2 index2_logic vddd vss sg13g2_buf_2
 x_buf_index3 index3 index3_logic vddd vss sg13g2_buf_2
 x_buf_conv_b conv_b conv_b_logic vddd vss sg13g2_buf_2
+x_buf_flag flag flag_logic vddd vss sg13g2_buf_2
 
 * Shift the row selects, true output only
 x_ls_rs0 rs0_buf rs0 rs0_ls_b vdd vddd vss level_shifter

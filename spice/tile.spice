@@ -1,16 +1,16 @@
 * fourhaar tile
 
 .subckt tile pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ wout valid index0 index1 index2 index3 conv_b
-+ phi1 phi2 rst_n start expose test coef0 coef1 coef2 coef3 all gain1 gain2
++ wout valid index0 index1 index2 index3 conv_b flag
++ phi1 phi2 rst_n start expose test coef0 coef1 coef2 coef3 all gain1 gain2 mode0 mode1 sck sdi
 + ibias vref vrst vaps vtest vdd vddd vss
 
 * Sequencer and switch drivers
-xcontrol phi1 phi2 rst_n start expose test coef0 coef1 coef2 coef3 all gain1 gain2
+xcontrol phi1 phi2 rst_n start expose test coef0 coef1 coef2 coef3 all gain1 gain2 mode0 mode1 sck sdi
 + rs0 rs1 rs2 rs3 rst0_b rst1_b rst2_b rst3_b
 + dsel0 dsel0_b dsel1 dsel1_b dsel2 dsel2_b dsel3 dsel3_b sr1 sr1_b sr2 sr2_b
 + csa0 csa0_b csa1 csa1_b csa2 csa2_b csa3 csa3_b csb0 csb0_b csb1 csb1_b csb2 csb2_b csb3 csb3_b
-+ g1 tie1 g2 tie2 valid index0 index1 index2 index3 conv_b vdd vddd vss control
++ g1 tie1 g2 tie2 valid index0 index1 index2 index3 conv_b flag vdd vddd vss control
 
 * Bias
 xbias ibias ib0 ib1 ib2 ib3 ib4 vpix vdd vss bias_network

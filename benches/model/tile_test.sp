@@ -68,11 +68,17 @@ vcoef2 coef2_s vss {coef2*vddd}
 rcoef2 coef2_s coef2 1k
 vcoef3 coef3_s vss {coef3*vddd}
 rcoef3 coef3_s coef3 1k
+vmode0 mode0_s vss {mode0*vddd}
+rmode0 mode0_s mode0 1k
+vmode1 mode1_s vss {mode1*vddd}
+rmode1 mode1_s mode1 1k
+rsck sck vss 1k
+rsdi sdi vss 1k
 
 * Tile, with 1 pF of the next stage on WOUT
 xtile pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ wout valid index0 index1 index2 index3 conv_b
-+ phi1 phi2 rst_n start expose test coef0 coef1 coef2 coef3 all_in gain1 gain2
++ wout valid index0 index1 index2 index3 conv_b flag
++ phi1 phi2 rst_n start expose test coef0 coef1 coef2 coef3 all_in gain1 gain2 mode0 mode1 sck sdi
 + ibias vref vrst vaps vtest vdd vddd vss tile
 cload wout vss 1p
 cvalid valid vss 20f
@@ -81,6 +87,7 @@ cindex1 index1 vss 20f
 cindex2 index2 vss 20f
 cindex3 index3 vss 20f
 cconv_b conv_b vss 20f
+cflag flag vss 20f
 
 * Integrate with the trapezoidal rule and a looser time-step control (xtrtol below) than the block
 * decks, at their Newton tolerance. This long deck then takes half the iterations, and its
