@@ -36,8 +36,8 @@ module tile_model (
   parameter real SETTLE_TIME = 400.0;
 
   // Reset transfer tables: plates on their followers with every row reset, then plates held at
-  // VAPS with four, two and one rows reset at once
-  localparam int RESET_TABLES = 4;
+  // VAPS with four, two, one and three rows reset at once
+  localparam int RESET_TABLES = 5;
 
   // Block parameters
   real ratio_column_4, ratio_column_16, ratio_summing_16, ratio_summing_64;
@@ -92,7 +92,8 @@ module tile_model (
       0:       return "reset_vint_v_";
       1:       return "reset_vint_held_rows4_v_";
       2:       return "reset_vint_held_rows2_v_";
-      default: return "reset_vint_held_rows1_v_";
+      3:       return "reset_vint_held_rows1_v_";
+      default: return "reset_vint_held_rows3_v_";
     endcase
   endfunction
 
@@ -261,6 +262,7 @@ module tile_model (
     else if (held === 1'b1 && rows == 4) table_number = 1;
     else if (held === 1'b1 && rows == 2) table_number = 2;
     else if (held === 1'b1 && rows == 1) table_number = 3;
+    else if (held === 1'b1 && rows == 3) table_number = 4;
     else $fatal(1, "tile_model: no reset transfer for %0d rows reset at once with the plates %s", rows,
                 held === 1'b1 ? "held" : "on their followers");
     if (drain < reset_drain_v[0] || drain > reset_drain_v[reset_points-1])
