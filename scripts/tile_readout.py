@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import haar  # noqa: E402
+import patterns  # noqa: E402
 import waveforms  # noqa: E402
 from waveforms import crossings, sample  # noqa: E402
 
@@ -47,7 +47,7 @@ def conversions(table, start=0.0):
 
 def expected(table, a_end, c_end, edge, index, gain):
     """Equation value, each Vint taken at the instant its stage samples it."""
-    rows, columns = haar.pattern(index)
+    rows, columns = patterns.pattern(index)
     terms = []
     for j, column in enumerate(columns):
         if column == 0:
@@ -62,7 +62,7 @@ def expected(table, a_end, c_end, edge, index, gain):
             else:
                 difference = sample(table, name, hold) - sample(table, "v(vaps)", a_end)
             terms.append(row * column * difference)
-    return haar.expected_output(sample(table, "v(vref)", edge), terms, gain)
+    return patterns.expected_output(sample(table, "v(vref)", edge), terms, gain)
 
 
 def evaluate(table, gain=1.0 / 16.0, start=0.0):

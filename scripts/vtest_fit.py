@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import haar  # noqa: E402
+import patterns  # noqa: E402
 
 # The datasheet states these bounds, so change them there as well
 GAIN_PER_PIXEL_LOW = 0.045
@@ -112,7 +112,7 @@ def read_sweep(path):
 
 
 def plus_pixels(index):
-    return int(np.sum(haar.weights(index) == 1))
+    return int(np.sum(patterns.weights(index) == 1))
 
 
 def flags(gain_per_pixel, offset_mv):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-import haar
+import patterns
 import tile_readout
 
 VDDD = 1.2
@@ -41,7 +41,7 @@ def build_table(errors=None, order=range(16)):
         after_step = (time >= start + STEP_TIME) & (time < start + 2e-6)
         for key in pixels:
             pixels[key][after_step] = levels[key] + STEP
-        rows, columns = haar.pattern(index)
+        rows, columns = patterns.pattern(index)
         total = 0.0
         for i in range(4):
             for j in range(4):
