@@ -27,10 +27,11 @@ module sequencer_reset;
   end
 
   // Output bits in one vector, named for the report
-  logic [29:0] outputs;
-  assign outputs = {rs, rst, dsel, sr1, sr2, csa, csb, g1, g2, valid, index, conv_b};
+  logic [30:0] outputs;
+  assign outputs = {flag, rs, rst, dsel, sr1, sr2, csa, csb, g1, g2, valid, index, conv_b};
 
   function automatic string bit_name(input int n);
+    if (n == 30) return "flag";
     if (n >= 26) return $sformatf("rs[%0d]", n - 26);
     if (n >= 22) return $sformatf("rst[%0d]", n - 22);
     if (n >= 18) return $sformatf("dsel[%0d]", n - 18);
@@ -46,7 +47,7 @@ module sequencer_reset;
   endfunction
 
   // Count each output bit once, at the first check that finds it unknown
-  logic [29:0] found = '0;
+  logic [30:0] found = '0;
   int          unknown_outputs = 0;
   int          checks = 0;
   bit          checking = 1'b0;
@@ -54,7 +55,7 @@ module sequencer_reset;
   task automatic check_outputs();
     if (!checking) return;
     checks++;
-    for (int n = 0; n < 30; n++)
+    for (int n = 0; n < 31; n++)
       if ($isunknown(outputs[n]) && !found[n]) begin
         found[n] = 1'b1;
         unknown_outputs++;
@@ -79,6 +80,20 @@ module sequencer_reset;
     repeat (periods) @(negedge phi2);
   endtask
 
+  // Shift a pattern word in on SDI, bit 15 first
+  task automatic shift_word(input logic [15:0] word);
+    for (int n = 15; n >= 0; n--) begin
+      sdi = word[n];
+      #30 sck = 1'b1;
+      #30 sck = 1'b0;
+    end
+  endtask
+
+  task automatic pulse_start();
+    #5 start = 1'b1;
+    #1000 start = 1'b0;
+  endtask
+
   initial begin
     // Assert reset at power-up with an edge, as the pin's level acts on the chip, and hold it
     // past the first PHI2 fall. A reset set by declaration makes no event in Icarus.
@@ -91,6 +106,13 @@ module sequencer_reset;
     #312 rst_n = 1'b1;
     $display("reset: RST_N released at %.0f ns", $realtime);
     run_periods(PERIODS_AFTER_RELEASE);
+
+    // Read the loaded pattern in test mode before any word is shifted
+    mode = 2'd2;
+    pulse_start();
+    $display("reset: test-mode readout of the loaded pattern, none shifted, at %.0f ns", $realtime);
+    mode = 2'd0;
+    run_periods(16);
 
     // Start a test-mode readout and reset in the middle of it
     #5 start = 1'b1;
@@ -112,7 +134,32 @@ module sequencer_reset;
     $display("reset: RST_N released at %.0f ns", $realtime);
     run_periods(PERIODS_AFTER_RELEASE);
 
-    $display("reset: %0d checks of 30 output bits", checks);
+    // Reset halfway through a shift, with a word whose row 1 has both bits set
+    shift_word(16'h2f9c);
+    mode = 2'd2;
+    pulse_start();
+    run_periods(16);
+    fork
+      shift_word(16'h6ac3);
+      begin
+        #400 rst_n = 1'b0;
+        $display("reset: RST_N asserted again at %.0f ns, during a shift, with FLAG %b", $realtime,
+                 flag);
+        #300 rst_n = 1'b1;
+        $display("reset: RST_N released at %.0f ns, before the shift ends", $realtime);
+      end
+    join
+    run_periods(PERIODS_AFTER_RELEASE);
+
+    // Read the half-shifted word, then a Walsh pattern
+    pulse_start();
+    run_periods(16);
+    mode = 2'd1;
+    coef = 4'd14;
+    pulse_start();
+    run_periods(24);
+
+    $display("reset: %0d checks of 31 output bits", checks);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish(0);
   end
