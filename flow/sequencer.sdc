@@ -8,12 +8,23 @@ create_clock -name phi1 -period 1000 -waveform {50 490} [get_ports phi1]
 create_clock -name phi2 -period 1000 -waveform {550 990} [get_ports phi2]
 set_input_transition 2.0 [get_ports {phi1 phi2}]
 
+# Pattern shift clock from the host, up to 10 MHz. The host keeps SCK still while START is high,
+# so the pattern register never moves while the readout clocks copy it, and the two clock
+# domains have no timed path between them.
+create_clock -name sck -period 100 [get_ports sck]
+set_input_transition 2.0 [get_ports sck]
+set_clock_groups -asynchronous -group {phi1 phi2} -group {sck}
+
 # Derates
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+# Pattern data, set up half an SCK period ahead of its edge
+set_input_transition 2.0 [get_ports sdi]
+set_input_delay 50 -clock sck [get_ports sdi]
+
 # Controls
-set controls [all_inputs -no_clocks]
+set controls [get_ports {rst_n start expose test coef[*] all gain1 gain2 mode[*]}]
 set_input_transition 2.0 $controls
 set_input_delay 0 -clock phi1 $controls
 
