@@ -97,9 +97,12 @@ Pins
    * - START
      - VDDD
      - reads coefficient COEF, or COEF through 15 in index order when ALL is high
-   * - COEF[3:0], ALL, GAIN1, GAIN2, TEST
+   * - COEF[3:0], ALL, GAIN1, GAIN2, TEST, MODE[1:0]
      - VDDD
      - latched at an accepted START
+   * - SCK, SDI
+     - VDDD
+     - pattern register clock (up to 10 MHz) and data, taken at SCK's rise
    * - WOUT
      - VREF - 0.85 V to VREF + 0.4 V
      - coefficient output, for a load of 1 pF
@@ -107,6 +110,10 @@ Pins
      - VDDD
      - VALID is high for the last 440 ns of a conversion. Sample WOUT at its fall, when it holds
        coefficient INDEX. CONV_B is high for the signal sample of a test-mode pattern.
+   * - FLAG
+     - VDDD
+     - high from an accepted START in mode 2 whose pattern has a row or column with both bits set, until
+       the next accepted START
 
 Operation
 ---------
@@ -155,6 +162,76 @@ One conversion takes two clock periods (2 us) in four phases. A coefficient is r
 A row or column of weight +1 is at its follower (RS low) or on Vamp (CSA) in its sample phase and at VAPS
 (RS high) or VREF (CSB) in its hold phase. Weight -1 is the reverse, and weight 0 stays at VAPS or VREF.
 CSA and CSB switch through a delay cell, so SR2 always opens first.
+
+Readout modes
+-------------
+
+MODE selects the set of patterns that START reads. Every mode uses the same conversion timing, gains,
+test mode and equation, and only the weights RS(i) and CS(j) change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MODE
+     - patterns
+     - INDEX
+   * - 0
+     - the sixteen Haar patterns
+     - COEF, or COEF through 15 with ALL
+   * - 1
+     - the sixteen 2-D Walsh patterns in sequency order
+     - 4p + q for row sequence w_p and column sequence w_q, COEF through 15 with ALL
+   * - 2
+     - the loaded pattern, read once (ALL is ignored)
+     - 0
+   * - 3
+     - none: START is ignored, as a START during a readout is, and nothing is latched
+     -
+
+The Walsh sequences, element 0 first, are w0 = (+1, +1, +1, +1), w1 = (+1, +1, -1, -1), w2 = (+1, -1,
+-1, +1) and w3 = (+1, -1, +1, -1). W0,0 is LL. Every other Walsh pattern has eight pixels of weight +1
+and eight of weight -1. Random separable +-1 patterns (two random sign vectors) are the measurements of
+compressive sampling, and a loaded ternary pattern also gives a separable filter, such as rows (+1, 0,
+-1, 0) for a vertical edge.
+
+Pattern register
+~~~~~~~~~~~~~~~~
+
+A loaded pattern is a 16-bit word of four masks, shifted in on SDI at the rise of SCK, most significant
+bit first. Bit k of each mask belongs to row k or column k.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bits
+     - mask
+   * - 15 to 12
+     - rows of weight +1, row 3 first
+   * - 11 to 8
+     - rows of weight -1, row 3 first
+   * - 7 to 4
+     - columns of weight +1, column 3 first
+   * - 3 to 0
+     - columns of weight -1, column 3 first
+
+A row or column with neither bit set has weight 0. One with both bits set also reads as weight 0, and
+the START that latches it raises FLAG. RST_N clears the register, which is then the all-zero pattern.
+Change SDI at SCK's fall, and keep SCK still while START is high. START must stay high for at least
+1 us, because it is taken at the second clock rise after it rises, and an accepted START copies the
+register into a pattern latch together with MODE, COEF, ALL, TEST and the gains. The readout reads only
+the latch, in both conversions of a test-mode pattern too, so you can shift the next pattern in while a
+readout runs.
+
+Swing rules
+~~~~~~~~~~~
+
+The column stage sees the row weights alone, and each row of weight -1 moves Vamp up by as much as 0.2 V
+at the highest gain. Three or four such rows would take Vamp past 2.0 V, above the range over which the
+OTA's gain holds. An accepted START therefore negates every row and column weight of a loaded pattern
+with more than two rows of weight -1, which leaves the weight of every pixel unchanged. WOUT stays within
+its upper swing only if at most eight pixels have weight -1 at the highest gain. For a pattern with more,
+load it with its row weights negated and negate the result, or take a lower gain. Haar and Walsh
+patterns have at most two rows and eight pixels of weight -1.
 
 Test mode
 ---------
@@ -229,6 +306,8 @@ coefficient whose gain or offset lies outside these bounds.
      - +15 mV
 
 LL has sixteen pixels of weight +1, the three level-2 details eight, and the twelve level-1 details two.
+In mode 1, W0,0 has sixteen and every other Walsh pattern eight. A loaded pattern with no pixel of weight
++1 takes no step from VTEST, and the fit reports its gain as undefined.
 
 Results
 -------
