@@ -321,3 +321,9 @@ The drawn stage's linearity bench drives each plate through the pixel follower's
 Sequencer path lowercased
 -------------------------
 A CI run in a clone under a temporary folder with capitals in its name (``mktemp -d``) stalled in the model bench. ngspice lowercases the strings of a .model card, so the sequencer path that the bench wrote into its copy of spice/control.spice named no file ("Unable to open input file"). d_cosim then started with no sequencer ("mismatched XSPICE/co-simulator input counts: 13/0"), and ngspice waited on it for 37 minutes with 3 s of CPU until the run was stopped. Decks that signoff writes link the sequencer into the run folder under a lowercase name, which is why the tile bench ran. The model bench now does the same: its copies of the upper levels point the co-simulation at ./sequencer.vvp, a link in the run folder. Earlier CI runs passed only because their clone paths were lowercase.
+
+Icarus and the mode checks
+--------------------------
+Three limits of Icarus 13.0 were met while the sequencer testbench learnt the modes. A ``return`` from inside two nested ``for`` loops of an automatic function makes vvp stop with a segmentation fault and no message (one loop is fine), so the bench's functions set a result variable and fall through. Icarus rejects a variable ``+:`` part-select of a packed struct member, so the bench reads a step's weights by shifting. ``sequence`` is a keyword of SystemVerilog and cannot name a variable.
+
+The swapped Walsh sequences of the planted fault sequencer_walsh_swapped leave every Haar read untouched, so only the Walsh checks catch it: 3,237 failures, the first a CSA state in phase C of Walsh pattern 2. Two loaded-pattern reads fail as well, because the faulty test-mode Walsh readout before each of them had reset the wrong pixels to VTEST.

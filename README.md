@@ -1,6 +1,6 @@
 # fourhaar
 
-fourhaar is a 4 x 4 active-pixel tile on IHP SG13G2 whose readout computes any of the sixteen 2-D Haar coefficients of its pixels in the charge domain. Each pixel couples through a 50 fF MIM unit onto a switched-capacitor column stage, and a second switched-capacitor stage sums the four columns. The weights +1, -1 and 0 are set only by when the row and column selects toggle against each stage's sample and hold phases. It is delivered as a hard block with a production test mode, in which the tester resets the pixels of weight +1 to a level VTEST between two conversions of each coefficient.
+fourhaar is a 4 x 4 active-pixel tile on IHP SG13G2 whose readout computes any of the sixteen 2-D Haar coefficients of its pixels in the charge domain, or any of the sixteen 2-D Walsh coefficients, or a separable ternary pattern that you load. Each pixel couples through a 50 fF MIM unit onto a switched-capacitor column stage, and a second switched-capacitor stage sums the four columns. The weights +1, -1 and 0 are set only by when the row and column selects toggle against each stage's sample and hold phases. It is delivered as a hard block with a production test mode, in which the tester resets the pixels of weight +1 to a level VTEST between two conversions of each coefficient.
 
 ## Block diagram
 
@@ -16,9 +16,9 @@ fourhaar is a 4 x 4 active-pixel tile on IHP SG13G2 whose readout computes any o
                              +------^-------+  column_amp+------^------+           +------^------+
                                     | rs, rst_b                 | sr1, g1                  | sr2, csa, csb, g2
                              +------+---------------------------+--------------------------+------+
- PHI1, PHI2, RST_N, START,   |  sequencer (SystemVerilog) -> kit buffers -> level shifters         |--> VALID, INDEX, CONV_B
- EXPOSE, TEST, COEF, ALL,--->|  (CSA and CSB through a delay cell, so SR2 always opens first)       |
- GAIN1, GAIN2                +--------------------------------------------------------------------+
+ PHI1, PHI2, RST_N, START,   |  sequencer (SystemVerilog) -> kit buffers -> level shifters         |--> VALID, INDEX, CONV_B,
+ EXPOSE, TEST, COEF, ALL,--->|  (CSA and CSB through a delay cell, so SR2 always opens first)       |    FLAG
+ GAIN1, GAIN2, MODE, SCK, SDI+--------------------------------------------------------------------+
 ```
 
 The output follows
@@ -43,11 +43,24 @@ where RS(i) and CS(j) are the row and column weights of the coefficient. At the 
 | RST_N | VDDD | asynchronous reset, released inside at a PHI2 fall |
 | EXPOSE | VDDD | a rise resets every pixel to VRST for 2 us, then the pixels integrate |
 | START | VDDD | reads coefficient COEF, or COEF through 15 in index order when ALL is high |
-| COEF[3:0], ALL, GAIN1, GAIN2, TEST | VDDD | latched at START; GAIN1 and GAIN2 high select C1 = 4 Cpix and C2 = 16 Cpix |
+| COEF[3:0], ALL, GAIN1, GAIN2, TEST, MODE[1:0] | VDDD | latched at START; GAIN1 and GAIN2 high select C1 = 4 Cpix and C2 = 16 Cpix; MODE selects the Haar set (0), the Walsh set (1) or the loaded pattern (2) |
+| SCK, SDI | VDDD | pattern register clock (up to 10 MHz) and data, taken at SCK's rise |
 | WOUT | VREF - 0.85 V to VREF + 0.4 V | coefficient output, for a load of 1 pF |
 | VALID, INDEX[3:0], CONV_B | VDDD | VALID is high for the last 440 ns of a conversion, and WOUT must be sampled at its fall, when it holds coefficient INDEX. CONV_B is high for the signal sample of a test-mode pattern |
+| FLAG | VDDD | high from an accepted START in mode 2 whose pattern has a row or column with both bits set, until the next accepted START |
 
 A 3T pixel integrates until it is sampled, so the light must end before START (a shutter or pulsed light). START never resets the pixels, so you can read one image several times. VAPS is calibrated on the chip 20 mV above the highest dark level of the tile's pixels, so that a follower whose plate is held at VAPS is cut off. One conversion takes 2 us, in four phases A to D, and the sixteen take 32 us.
+
+## Readout modes
+
+| MODE | patterns | INDEX |
+| --- | --- | --- |
+| 0 | the sixteen Haar patterns | COEF, or COEF through 15 with ALL |
+| 1 | the sixteen 2-D Walsh patterns in sequency order, rows w_p and columns w_q | 4p + q, or COEF through 15 with ALL |
+| 2 | the loaded pattern, read once | 0 |
+| 3 | none: START is ignored, as during a readout | |
+
+The Walsh sequences are w0 = (+,+,+,+), w1 = (+,+,-,-), w2 = (+,-,-,+) and w3 = (+,-,+,-), element 0 first. A loaded pattern is a 16-bit word shifted in on SDI at SCK's rise, most significant bit first: bits 15 to 12 mark the rows of weight +1, 11 to 8 the rows of weight -1, 7 to 4 the columns of weight +1 and 3 to 0 the columns of weight -1, bit k of each mask for row or column k. A row or column with both bits set reads as weight 0 and raises FLAG. An accepted START copies the register into a latch that the readout alone reads, so you can shift the next pattern in during a readout. Keep SCK still while START is high. A loaded pattern with more than two rows of weight -1 is read with every row and column weight negated, which leaves each pixel's weight unchanged and keeps the column stages within their output range. At the highest gain a pattern must have at most eight pixels of weight -1. doc/datasheet.rst gives the timing and the swing rules.
 
 ## Column stage layout
 
