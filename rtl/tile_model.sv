@@ -60,198 +60,6 @@ module tile_model (
   assign #(DRIVER_DELAY) csa_line = csa;
   assign #(DRIVER_DELAY) csb_line = csb;
 
-  // Parameter file
-  function automatic string trim(input string text);
-    int first, last;
-    first = 0;
-    last  = text.len() - 1;
-    while (first <= last && (text[first] == " " || text[first] == "\t")) first++;
-    while (last >= first && (text[last] == " " || text[last] == "\t" || text[last] == "\n"
-                             || text[last] == "\r")) last--;
-    if (first > last) return "";
-    return text.substr(first, last);
-  endfunction
-
-  function automatic int find_equals(input string text);
-    for (int n = 0; n < text.len(); n++)
-      if (text[n] == "=") return n;
-    return -1;
-  endfunction
-
-  // Return the point number of NAME when it starts with STEM, or -1
-  function automatic int point_number(input string name, input string stem);
-    int number;
-    string rest;
-    if (name.len() <= stem.len() || name.substr(0, stem.len() - 1) != stem) return -1;
-    if ($sscanf(name.substr(stem.len(), name.len() - 1), "%d%s", number, rest) != 1) return -1;
-    return (number >= 0 && number < 16) ? number : -1;
-  endfunction
-
-  function automatic string table_stem(input int table_number);
-    case (table_number)
-      0:       return "reset_vint_v_";
-      1:       return "reset_vint_held_rows4_v_";
-      2:       return "reset_vint_held_rows2_v_";
-      3:       return "reset_vint_held_rows1_v_";
-      default: return "reset_vint_held_rows3_v_";
-    endcase
-  endfunction
-
-  function automatic string scalar_name(input int slot);
-    case (slot)
-      0:  return "ratio_column_4";
-      1:  return "ratio_column_16";
-      2:  return "ratio_summing_16";
-      3:  return "ratio_summing_64";
-      4:  return "a0_column";
-      5:  return "a0_summing";
-      6:  return "offset_column_v";
-      7:  return "offset_summing_v";
-      8:  return "injection_column_4_v";
-      9:  return "injection_column_16_v";
-      10: return "injection_summing_16_v";
-      11: return "injection_summing_64_v";
-      default: return "reset_points";
-    endcase
-  endfunction
-
-  task automatic read_parameters(input string path);
-    int          file, line_number, split, slot, point, table_number;
-    string       line, name, value, rest, missing;
-    real         number;
-    logic [12:0] given;
-    logic [15:0] drain_given;
-    logic [15:0] vint_given [0:RESET_TABLES-1];
-
-    file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "tile_model: cannot open parameter file %s", path);
-    given       = '0;
-    drain_given = '0;
-    for (int t = 0; t < RESET_TABLES; t++) vint_given[t] = '0;
-    line_number = 0;
-
-    while ($fgets(line, file)) begin
-      line_number++;
-      line = trim(line);
-      if (line.len() == 0 || line[0] == "*" || line[0] == "#") continue;
-
-      // Split name = value
-      split = find_equals(line);
-      if (split <= 0 || split == line.len() - 1)
-        $fatal(1, "tile_model: %s:%0d: expected name = value, read '%s'", path, line_number, line);
-      name  = trim(line.substr(0, split - 1));
-      value = trim(line.substr(split + 1, line.len() - 1));
-      if ($sscanf(value, "%f%s", number, rest) != 1)
-        $fatal(1, "tile_model: %s:%0d: '%s' is not a number", path, line_number, value);
-
-      // Store it once
-      slot = -1;
-      for (int n = 0; n < 13; n++)
-        if (name == scalar_name(n)) slot = n;
-      if (slot >= 0) begin
-        if (given[slot]) $fatal(1, "tile_model: %s:%0d: %s is set twice", path, line_number, name);
-        given[slot] = 1'b1;
-        case (slot)
-          0:  ratio_column_4 = number;
-          1:  ratio_column_16 = number;
-          2:  ratio_summing_16 = number;
-          3:  ratio_summing_64 = number;
-          4:  a0_column = number;
-          5:  a0_summing = number;
-          6:  offset_column_v = number;
-          7:  offset_summing_v = number;
-          8:  injection_column_4_v = number;
-          9:  injection_column_16_v = number;
-          10: injection_summing_16_v = number;
-          11: injection_summing_64_v = number;
-          default: begin
-            if (number != $itor($rtoi(number)))
-              $fatal(1, "tile_model: %s:%0d: reset_points must be a whole number", path, line_number);
-            reset_points = $rtoi(number);
-          end
-        endcase
-        continue;
-      end
-
-      // Reset transfer points
-      point = point_number(name, "reset_drain_v_");
-      if (point >= 0) begin
-        if (drain_given[point]) $fatal(1, "tile_model: %s:%0d: %s is set twice", path, line_number, name);
-        drain_given[point]   = 1'b1;
-        reset_drain_v[point] = number;
-        continue;
-      end
-      table_number = -1;
-      for (int t = 0; t < RESET_TABLES && table_number < 0; t++) begin
-        point = point_number(name, table_stem(t));
-        if (point >= 0) table_number = t;
-      end
-      if (table_number >= 0) begin
-        if (vint_given[table_number][point])
-          $fatal(1, "tile_model: %s:%0d: %s is set twice", path, line_number, name);
-        vint_given[table_number][point]   = 1'b1;
-        reset_vint_v[table_number][point] = number;
-        continue;
-      end
-      $fatal(1, "tile_model: %s:%0d: unknown parameter %s", path, line_number, name);
-    end
-    $fclose(file);
-
-    // Check that the file is complete
-    if (given != '1) begin
-      missing = "";
-      for (int n = 0; n < 13; n++)
-        if (!given[n]) missing = {missing, " ", scalar_name(n)};
-      $fatal(1, "tile_model: %s does not set%s", path, missing);
-    end
-    if (reset_points < 2 || reset_points > 16)
-      $fatal(1, "tile_model: %s: reset_points = %0d is outside 2..16", path, reset_points);
-    for (int n = 0; n < 16; n++) begin
-      if (n < reset_points && !drain_given[n])
-        $fatal(1, "tile_model: %s: reset point %0d lacks its drain level", path, n);
-      if (n >= reset_points && drain_given[n])
-        $fatal(1, "tile_model: %s: reset point %0d lies beyond reset_points = %0d", path, n, reset_points);
-      for (int t = 0; t < RESET_TABLES; t++) begin
-        if (n < reset_points && !vint_given[t][n])
-          $fatal(1, "tile_model: %s: %s%0d is missing", path, table_stem(t), n);
-        if (n >= reset_points && vint_given[t][n])
-          $fatal(1, "tile_model: %s: %s%0d lies beyond reset_points = %0d", path, table_stem(t), n,
-                 reset_points);
-      end
-      if (n > 0 && n < reset_points && reset_drain_v[n] <= reset_drain_v[n-1])
-        $fatal(1, "tile_model: %s: reset_drain_v_%0d does not rise", path, n);
-    end
-  endtask
-
-  // Equation values, then the file if one is named
-  initial begin
-    string path;
-    ratio_column_4         = 1.0 / 4.0;
-    ratio_column_16        = 1.0 / 16.0;
-    ratio_summing_16       = 1.0 / 4.0;
-    ratio_summing_64       = 1.0 / 16.0;
-    a0_column              = 1.0e12;
-    a0_summing             = 1.0e12;
-    offset_column_v        = 0.0;
-    offset_summing_v       = 0.0;
-    injection_column_4_v   = 0.0;
-    injection_column_16_v  = 0.0;
-    injection_summing_16_v = 0.0;
-    injection_summing_64_v = 0.0;
-    reset_points           = 2;
-    reset_drain_v[0]       = 0.0;
-    reset_drain_v[1]       = 3.6;
-    for (int t = 0; t < RESET_TABLES; t++) begin
-      reset_vint_v[t][0] = -0.8;
-      reset_vint_v[t][1] = 2.8;
-    end
-    if ($value$plusargs("params=%s", path)) read_parameters(path);
-    if (ratio_column_4 <= 0.0 || ratio_column_16 <= 0.0 || ratio_summing_16 <= 0.0
-        || ratio_summing_64 <= 0.0 || a0_column <= 0.0 || a0_summing <= 0.0)
-      $fatal(1, "tile_model: capacitor ratios and OTA gains must be positive");
-    -> recompute;
-  end
-
   // Pixel reset transfer. A reset that ends with the plate held at VAPS leaves a little less
   // charge on the follower's gate than one that ends with the plate on the follower. The reset
   // switches that open together kick their shared drains, so the level also depends on how many
@@ -375,6 +183,188 @@ module tile_model (
                    - gain_summing * moved;
 
     wout = summing_edges != settled_edges ? $sqrt(-1.0) : wout_settled;
+  end
+
+
+  // Parameter file of name = value lines. Icarus has no associative arrays, so the names read
+  // and their values stand in two queues and are looked up by a linear search.
+  string parameter_file;
+  string file_names  [$];
+  real   file_values [$];
+  int    file_lines  [$];
+
+  function automatic string trimmed(input string text);
+    int first, last;
+    first = 0;
+    last  = text.len() - 1;
+    while (first <= last && (text[first] == " " || text[first] == "\t")) first++;
+    while (last >= first && (text[last] == " " || text[last] == "\t" || text[last] == "\n"
+                             || text[last] == "\r")) last--;
+    if (first > last) return "";
+    return text.substr(first, last);
+  endfunction
+
+  function automatic bit is_digit(input byte character);
+    return character >= "0" && character <= "9";
+  endfunction
+
+  // Accept [sign] digits [. digits] [e [sign] digits] and nothing else. $sscanf is not used,
+  // because Icarus and Verilator count its fields differently.
+  function automatic bit is_number(input string text);
+    int n, digits;
+    n = 0;
+    digits = 0;
+    if (n < text.len() && (text[n] == "+" || text[n] == "-")) n++;
+    while (n < text.len() && is_digit(text[n])) begin
+      n++;
+      digits++;
+    end
+    if (n < text.len() && text[n] == ".") n++;
+    while (n < text.len() && is_digit(text[n])) begin
+      n++;
+      digits++;
+    end
+    if (digits == 0) return 1'b0;
+    if (n < text.len() && (text[n] == "e" || text[n] == "E")) begin
+      n++;
+      if (n < text.len() && (text[n] == "+" || text[n] == "-")) n++;
+      digits = 0;
+      while (n < text.len() && is_digit(text[n])) begin
+        n++;
+        digits++;
+      end
+      if (digits == 0) return 1'b0;
+    end
+    return n == text.len();
+  endfunction
+
+  function automatic int position(input string name);
+    foreach (file_names[n])
+      if (file_names[n] == name) return n;
+    return -1;
+  endfunction
+
+  task automatic read_file(input string path);
+    int    file, line_number, split;
+    string line, name, value;
+
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "tile_model: cannot open parameter file %s", path);
+    line_number = 0;
+    while ($fgets(line, file) != 0) begin
+      line_number++;
+      line = trimmed(line);
+      if (line.len() == 0 || line[0] == "*" || line[0] == "#") continue;
+
+      // Split at the first equals sign
+      split = -1;
+      for (int n = line.len() - 1; n >= 0; n--)
+        if (line[n] == "=") split = n;
+      if (split <= 0 || split == line.len() - 1)
+        $fatal(1, "tile_model: %s:%0d: expected name = value, read '%s'", path, line_number, line);
+      name  = trimmed(line.substr(0, split - 1));
+      value = trimmed(line.substr(split + 1, line.len() - 1));
+
+      // Keep each name once, with a number
+      if (!is_number(value))
+        $fatal(1, "tile_model: %s:%0d: '%s' is not a number", path, line_number, value);
+      if (position(name) >= 0)
+        $fatal(1, "tile_model: %s:%0d: %s is set twice, first on line %0d", path, line_number, name,
+               file_lines[position(name)]);
+      file_names.push_back(name);
+      file_values.push_back(value.atoreal());
+      file_lines.push_back(line_number);
+    end
+    $fclose(file);
+  endtask
+
+  // Remove NAME from the values read and return its value
+  function automatic real take(input string name);
+    int  n;
+    real value;
+    n = position(name);
+    if (n < 0) $fatal(1, "tile_model: %s: %s is missing", parameter_file, name);
+    value = file_values[n];
+    file_names.delete(n);
+    file_values.delete(n);
+    file_lines.delete(n);
+    return value;
+  endfunction
+
+  function automatic string table_stem(input int table_number);
+    case (table_number)
+      0:       return "reset_vint_v_";
+      1:       return "reset_vint_held_rows4_v_";
+      2:       return "reset_vint_held_rows2_v_";
+      3:       return "reset_vint_held_rows1_v_";
+      default: return "reset_vint_held_rows3_v_";
+    endcase
+  endfunction
+
+  task automatic read_parameters();
+    real points;
+
+    read_file(parameter_file);
+    ratio_column_4         = take("ratio_column_4");
+    ratio_column_16        = take("ratio_column_16");
+    ratio_summing_16       = take("ratio_summing_16");
+    ratio_summing_64       = take("ratio_summing_64");
+    a0_column              = take("a0_column");
+    a0_summing             = take("a0_summing");
+    offset_column_v        = take("offset_column_v");
+    offset_summing_v       = take("offset_summing_v");
+    injection_column_4_v   = take("injection_column_4_v");
+    injection_column_16_v  = take("injection_column_16_v");
+    injection_summing_16_v = take("injection_summing_16_v");
+    injection_summing_64_v = take("injection_summing_64_v");
+
+    // Take the reset transfer points, at rising drain levels
+    points = take("reset_points");
+    if (points != $itor($rtoi(points)) || points < 2.0 || points > 16.0)
+      $fatal(1, "tile_model: %s: reset_points = %g is not a whole number in 2..16", parameter_file, points);
+    reset_points = $rtoi(points);
+    for (int n = 0; n < reset_points; n++) begin
+      reset_drain_v[n] = take($sformatf("reset_drain_v_%0d", n));
+      if (n > 0 && reset_drain_v[n] <= reset_drain_v[n-1])
+        $fatal(1, "tile_model: %s: reset_drain_v_%0d does not rise", parameter_file, n);
+      for (int t = 0; t < RESET_TABLES; t++)
+        reset_vint_v[t][n] = take($sformatf("%s%0d", table_stem(t), n));
+    end
+
+    // Refuse any name left over
+    if (file_names.size() > 0)
+      $fatal(1, "tile_model: %s:%0d: unknown parameter %s", parameter_file, file_lines[0], file_names[0]);
+  endtask
+
+  // Equation values, or the file's when one is named
+  initial begin
+    if ($value$plusargs("params=%s", parameter_file)) begin
+      read_parameters();
+    end else begin
+      ratio_column_4         = 1.0 / 4.0;
+      ratio_column_16        = 1.0 / 16.0;
+      ratio_summing_16       = 1.0 / 4.0;
+      ratio_summing_64       = 1.0 / 16.0;
+      a0_column              = 1.0e12;
+      a0_summing             = 1.0e12;
+      offset_column_v        = 0.0;
+      offset_summing_v       = 0.0;
+      injection_column_4_v   = 0.0;
+      injection_column_16_v  = 0.0;
+      injection_summing_16_v = 0.0;
+      injection_summing_64_v = 0.0;
+      reset_points           = 2;
+      reset_drain_v[0]       = 0.0;
+      reset_drain_v[1]       = 3.6;
+      for (int t = 0; t < RESET_TABLES; t++) begin
+        reset_vint_v[t][0] = -0.8;
+        reset_vint_v[t][1] = 2.8;
+      end
+    end
+    if (ratio_column_4 <= 0.0 || ratio_column_16 <= 0.0 || ratio_summing_16 <= 0.0
+        || ratio_summing_64 <= 0.0 || a0_column <= 0.0 || a0_summing <= 0.0)
+      $fatal(1, "tile_model: capacitor ratios and OTA gains must be positive");
+    -> recompute;
   end
 
 endmodule
