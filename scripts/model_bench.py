@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import patterns  # noqa: E402
 import waveforms  # noqa: E402
 from waveforms import crossings, sample  # noqa: E402
 
@@ -21,10 +22,14 @@ T_DARK = 3.98e-6
 T_FIRST = 3.05e-6
 PATTERN = 6e-6
 PATTERNS = 4
-T_END = T_FIRST + PATTERNS * PATTERN - 0.03e-6
 
 VTEST = 1.6
 VRST = 2.3
+
+# The loaded pattern is shifted in one bit every 30 ns from 0.4 us, after RST_N and before START
+T_SHIFT = 0.4e-6
+SHIFT_PERIOD = 30e-9
+SHIFT_EDGE = 2e-9
 RESET_LEVELS = [1.40, 1.55, 1.70, 1.85, 2.00, 2.15, 2.30, 2.40]
 
 NEEDED = ["v(phi1)", "v(valid)", "v(conv_b)", "v(wout)", "v(vref)", "v(vaps)"] \
@@ -212,8 +217,9 @@ def ratio_from_gain(gain, a0):
 
 
 # Reset transfer tables of the pixel run: plates on their followers with every row reset, and
-# plates held at VAPS with four, two and one rows reset at once
-RESET_TABLES = ["reset_vint_v", "reset_vint_held_rows4_v", "reset_vint_held_rows2_v", "reset_vint_held_rows1_v"]
+# plates held at VAPS with four, three, two and one rows reset at once
+RESET_TABLES = ["reset_vint_v", "reset_vint_held_rows4_v", "reset_vint_held_rows3_v", "reset_vint_held_rows2_v",
+                "reset_vint_held_rows1_v"]
 
 
 def reset_table(figures):
@@ -284,7 +290,7 @@ def write_parameters(path, parameters):
             handle.write(f"{name} = {value:.9g}\n")
 
 
-def run_model(folder, parameters, levels, patterns):
+def run_model(folder, parameters, levels, patterns, mode=0, word=None):
     """Compile and run the model over the group's patterns; return its reads."""
     params_path = os.path.join(folder, "model.params")
     write_parameters(params_path, parameters)
@@ -297,6 +303,10 @@ def run_model(folder, parameters, levels, patterns):
         raise BenchError(f"iverilog failed: {result.stderr.strip()}")
     arguments = [f"+params={params_path}", f"+coef={patterns[0]}", f"+count={len(patterns)}", "+test=1",
                  "+gain1=1", "+gain2=1"] + [f"+{name}={value:.9g}" for name, value in levels.items()]
+    if mode:
+        arguments.append(f"+mode={mode}")
+    if word is not None:
+        arguments.append(f"+pattern={word:04x}")
     log("running the model")
     result = subprocess.run(["vvp", "-n", binary] + arguments, cwd=folder, capture_output=True, text=True,
                             check=False)
@@ -324,18 +334,51 @@ def characterise(folder, vaps_set):
     return model_parameters(pixel, column, summing, ota)
 
 
-def bench(folder, group):
-    patterns = list(range(PATTERNS * group, PATTERNS * group + PATTERNS))
-    coef = {f"coef{bit}": (patterns[0] >> bit) & 1 for bit in range(4)}
+def shift_waveforms(word):
+    """PWL points of SCK and SDI that shift WORD in, bit 15 first.
 
-    # Run the tile in test mode
-    write_deck(folder, "tile_test", "tile_test.sp", dict(vtest=VTEST, mode0=0, mode1=0, **coef),
-               {"T_DARK": f"{T_DARK:.6g}", "T_END": f"{T_END:.6g}"}, levels=["tile", "summing_amp", "control"])
+    SDI moves at the start of each bit, and SCK rises a third of a bit later and falls at two thirds.
+    """
+    high = "{vddd}"
+    sck, sdi = ["0 0"], ["0 0"]
+    level = "0"
+    for position, bit in enumerate(patterns.bits(word)):
+        start = T_SHIFT + position * SHIFT_PERIOD
+        rise = start + SHIFT_PERIOD / 3
+        fall = start + 2 * SHIFT_PERIOD / 3
+        new = high if bit else "0"
+        sdi.append(f"{start * 1e9:.3f}n {level} {(start + SHIFT_EDGE) * 1e9:.3f}n {new}")
+        sck.append(f"{rise * 1e9:.3f}n 0 {(rise + SHIFT_EDGE) * 1e9:.3f}n {high} "
+                   f"{fall * 1e9:.3f}n {high} {(fall + SHIFT_EDGE) * 1e9:.3f}n 0")
+        level = new
+    end = T_SHIFT + 16 * SHIFT_PERIOD
+    sdi.append(f"{end * 1e9:.3f}n {level} {(end + SHIFT_EDGE) * 1e9:.3f}n 0")
+    return " ".join(sck), " ".join(sdi)
+
+
+def group_patterns(mode, group):
+    """Indices that the bench reads: the group's four, or the loaded pattern's index 0."""
+    if mode == patterns.LOADED_MODE:
+        return [0]
+    return list(range(PATTERNS * group, PATTERNS * group + PATTERNS))
+
+
+def bench(folder, group, mode=patterns.HAAR_MODE, word=None):
+    indices = group_patterns(mode, group)
+    coef = {f"coef{bit}": (indices[0] >> bit) & 1 for bit in range(4)}
+    end = T_FIRST + len(indices) * PATTERN - 0.03e-6
+
+    # Run the tile in test mode, with the pattern word shifted in before START in mode 2
+    params = dict(vtest=VTEST, mode0=mode & 1, mode1=mode >> 1, shift=int(word is not None), **coef)
+    sck, sdi = shift_waveforms(word) if word is not None else ("0 0", "0 0")
+    write_deck(folder, "tile_test", "tile_test.sp", params,
+               {"T_DARK": f"{T_DARK:.6g}", "T_END": f"{end:.6g}", "SCK": sck, "SDI": sdi},
+               levels=["tile", "summing_amp", "control"])
     tile = run_spice(folder, "tile_test")
     (vaps_set,) = need(tile, ["vaps_v"], "the tile run")
     table = load_table(os.path.join(folder, "tile_test.dat"))
     check_dark_instant(table)
-    transistor = pair_up(transistor_reads(table), patterns)
+    transistor = pair_up(transistor_reads(table), indices)
     vaps_node = float(np.mean(table["v(vaps)"][table["time"] > T_DARK]))
 
     # Characterise the blocks at this corner, with the VAPS that the tile run set
@@ -343,18 +386,38 @@ def bench(folder, group):
 
     # Run the model on the same patterns and compare
     levels = {"vref": 1.6, "vaps": vaps_node, "vrst": VRST, "vtest": VTEST}
-    model = pair_up(run_model(folder, parameters, levels, patterns), patterns)
+    model = pair_up(run_model(folder, parameters, levels, indices, mode, word), indices)
     rows, worst = compare(transistor, model)
     return parameters, vaps_set, rows, worst
+
+
+def pattern_word(text):
+    try:
+        word = int(text, 16)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a hexadecimal word") from None
+    if not 0 <= word <= 0xFFFF:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a 16-bit word")
+    return word
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--group", type=int, help="pattern group 0..3 (default: $SIGNOFF_PATTERN_GROUP)")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--mode", type=int, choices=[0, 1, 2], default=0, help="MODE of the readout (default: 0)")
+    parser.add_argument("--pattern", type=pattern_word, help="pattern word in hexadecimal, for mode 2")
     args = parser.parse_args(argv)
+    if (args.mode == patterns.LOADED_MODE) != (args.pattern is not None):
+        print("model_bench: mode 2 takes a --pattern word, and the other modes none", file=sys.stderr)
+        return 1
     try:
-        group = args.group if args.group is not None else int(float(os.environ["SIGNOFF_PATTERN_GROUP"]))
+        if args.mode == patterns.LOADED_MODE:
+            group = 0
+        elif args.group is not None:
+            group = args.group
+        else:
+            group = int(float(os.environ["SIGNOFF_PATTERN_GROUP"]))
         folder = args.folder or os.environ["SIGNOFF_DIR"]
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             if name not in os.environ:
@@ -366,7 +429,9 @@ def main(argv=None):
         print(f"model_bench: pattern group {group} is outside 0..3", file=sys.stderr)
         return 1
     try:
-        parameters, vaps_set, rows, worst = bench(folder, group)
+        log(f"mode {args.mode}, " + (f"pattern {args.pattern:04x}" if args.pattern is not None
+                                     else f"pattern group {group}"))
+        parameters, vaps_set, rows, worst = bench(folder, group, args.mode, args.pattern)
     except (BenchError, waveforms.WaveformError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

@@ -165,8 +165,8 @@ def test_summing_parameters_known_answers():
 
 # Reset tables with known slopes: plates on their followers at Vint = drain - 0.84, and held
 # plates lower by SLOPES[table] * (drain - 1.4)
-SLOPES = {"reset_vint_v": 0.0, "reset_vint_held_rows4_v": 0.001, "reset_vint_held_rows2_v": 0.004,
-          "reset_vint_held_rows1_v": 0.010}
+SLOPES = {"reset_vint_v": 0.0, "reset_vint_held_rows4_v": 0.001, "reset_vint_held_rows3_v": 0.002,
+          "reset_vint_held_rows2_v": 0.004, "reset_vint_held_rows1_v": 0.010}
 
 
 def reset_figures():
@@ -175,10 +175,11 @@ def reset_figures():
 
 
 def test_reset_table_known_answers():
-    print("reading the four reset transfer tables of the pixel run")
+    print("reading the five reset transfer tables of the pixel run")
     tables = model_bench.reset_table(reset_figures())
-    assert sorted(tables) == sorted(model_bench.RESET_TABLES)
+    assert sorted(tables) == sorted(SLOPES)
     assert tables["reset_vint_v"][0] == pytest.approx(0.56)
+    assert tables["reset_vint_held_rows3_v"][6] == pytest.approx(2.3 - 0.84 - 0.002 * 0.9)
     assert tables["reset_vint_held_rows2_v"][6] == pytest.approx(2.3 - 0.84 - 0.004 * 0.9)
     assert tables["reset_vint_held_rows1_v"][6] == pytest.approx(2.3 - 0.84 - 0.010 * 0.9)
 

@@ -3,8 +3,8 @@
 * Each cycle resets the pixels of the first ROWS rows to the next drain level in its first 0.44 us
 * and samples the plate of pixel (0, 0) 1 us later, at the end of a sample phase. A test-mode reset
 * finds the plates either on their followers (RS low, the global reset) or held at VAPS (RS high,
-* the resets to VTEST), and it resets one, two or all four rows at once. The deck runs each case
-* that the sequencer makes.
+* the resets to VTEST), and it resets one, two, three or all four rows at once. The deck runs each
+* case that the sequencer makes.
 .param cycle=2u t_first=1u held=1 rows=4
 
 * Supplies and references through their source resistance, ramped up from 0 V
@@ -137,8 +137,8 @@ rcol3 col3 vref 1k
 set num_threads=1
 save v(pix0_0)
 
-* Plates held at VAPS, four, two and one rows
-foreach rows 4 2 1
+* Plates held at VAPS, four, three, two and one rows
+foreach rows 4 3 2 1
   alterparam rows=$rows
   reset
   tran 5n 17u 0 20n uic

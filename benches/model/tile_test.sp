@@ -46,7 +46,8 @@ vphi2 phi2_s vss pulse(0 {vddd} 550n 2n 2n 438n {period})
 rphi2 phi2_s phi2 100
 
 * Controls: one START in test mode with ALL, which reads patterns COEF through 15; the run
-* ends after the group's four
+* ends after the group's four. MODE comes from the bench, and in mode 2 ALL is ignored and the
+* one loaded pattern is read.
 vrstn rstn_s vss pwl(0 0 300n 0 302n {vddd})
 rrstn rstn_s rst_n 1k
 vstart start_s vss pwl(0 0 {t_start} 0 {t_start+2n} {vddd} {t_start+1u} {vddd} {t_start+1u+2n} 0)
@@ -72,8 +73,17 @@ vmode0 mode0_s vss {mode0*vddd}
 rmode0 mode0_s mode0 1k
 vmode1 mode1_s vss {mode1*vddd}
 rmode1 mode1_s mode1 1k
+
+* Shift the pattern word in on SCK and SDI after RST_N and before START, or tie both low
+.if (shift == 1)
+vsck sck_s vss pwl(@SCK@)
+rsck sck_s sck 1k
+vsdi sdi_s vss pwl(@SDI@)
+rsdi sdi_s sdi 1k
+.else
 rsck sck vss 1k
 rsdi sdi vss 1k
+.endif
 
 * Tile, with 1 pF of the next stage on WOUT
 xtile pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
