@@ -52,7 +52,12 @@ def parse_row(line, number):
     return tuple(values)
 
 
-def read_sweep(path):
+def indices_read(mode):
+    """Indices that a sweep in MODE holds: every coefficient, or index 0 of the loaded pattern."""
+    return (0,) if mode == patterns.LOADED_MODE else tuple(COEFFICIENTS)
+
+
+def read_sweep(path, mode=patterns.HAAR_MODE):
     """Return the rows of a complete sweep as an array of (vtest_v, index, reset_mv, signal_mv).
 
     Rows belong to one VTEST level when their vtest_v agree to 1 uV.
@@ -82,6 +87,9 @@ def read_sweep(path):
             row = parse_row(line, number)
         except SweepError as error:
             raise SweepError(f"{path}: {error}") from None
+        if row[1] not in indices_read(mode):
+            raise SweepError(f"{path}: line {number}: index {row[1]} is not read in mode {mode}, "
+                             "which reads its loaded pattern as index 0")
         key = (microvolts(row[0]), row[1])
         if key in first_line:
             raise SweepError(f"{path}: line {number} repeats coefficient {row[1]} at {row[0]:.4f} V "
@@ -94,7 +102,7 @@ def read_sweep(path):
     # Check that every level holds every coefficient
     levels = sorted({level for level, _ in first_line})
     for level in levels:
-        missing = [index for index in COEFFICIENTS if (level, index) not in first_line]
+        missing = [index for index in indices_read(mode) if (level, index) not in first_line]
         if missing:
             more = f" (and {len(missing) - 1} more there)" if len(missing) > 1 else ""
             raise SweepError(f"{path}: coefficient {missing[0]} is missing at {level * 1e-6:.4f} V{more}")
@@ -111,13 +119,20 @@ def read_sweep(path):
     return np.array(rows, dtype=float)
 
 
-def plus_pixels(index):
-    return int(np.sum(patterns.weights(index) == 1))
+def plus_pixels(index, mode=patterns.HAAR_MODE, word=None):
+    return int(np.sum(patterns.weights(index, mode, word) == 1))
+
+
+def per_pixel(gain, pixels):
+    """Gain per +1 pixel, or None for a pattern with no +1 pixel, which takes no test step."""
+    return gain / pixels if pixels else None
 
 
 def flags(gain_per_pixel, offset_mv):
     found = []
-    if gain_per_pixel < GAIN_PER_PIXEL_LOW:
+    if gain_per_pixel is None:
+        found.append("gain undefined")
+    elif gain_per_pixel < GAIN_PER_PIXEL_LOW:
         found.append("gain low")
     elif gain_per_pixel > GAIN_PER_PIXEL_HIGH:
         found.append("gain high")
@@ -140,10 +155,10 @@ def fit_coefficient(index, vtest, reset_mv, signal_mv):
         "pixels": pixels,
         "levels": len(vtest),
         "gain": gain,
-        "gain_per_pixel": gain / pixels,
+        "gain_per_pixel": per_pixel(gain, pixels),
         "offset_mv": offset_mv,
         "worst_residual_mv": float(residuals[np.argmax(np.abs(residuals))]),
-        "flags": flags(gain / pixels, offset_mv),
+        "flags": flags(per_pixel(gain, pixels), offset_mv),
     }
 
 
@@ -155,6 +170,31 @@ def fit_sweep(rows):
         own = own[np.argsort(own[:, 0])]
         results.append(fit_coefficient(index, own[:, 0], own[:, 2], own[:, 3]))
     return results
+
+
+def bound_flags(result):
+    return [flag for flag in result["flags"] if flag != "gain undefined"]
+
+
+def recounted(result, mode, word):
+    """RESULT with the +1 pixels of the pattern read in MODE, and the figures that divide by them.
+
+    fit_coefficient counts the pixels of the Haar pattern of each index.
+    """
+    pixels = plus_pixels(result["index"], mode, word)
+    gain_per_pixel = per_pixel(result["gain"], pixels)
+    return dict(result, pixels=pixels, gain_per_pixel=gain_per_pixel,
+                flags=flags(gain_per_pixel, result["offset_mv"]))
+
+
+def fit_mode(rows, mode=patterns.HAAR_MODE, word=None):
+    """Return one fit per pattern read in MODE, in index order, WORD being the loaded pattern."""
+    if mode == patterns.LOADED_MODE:
+        own = rows[np.argsort(rows[:, 0])]
+        results = [fit_coefficient(0, own[:, 0], own[:, 2], own[:, 3])]
+    else:
+        results = fit_sweep(rows)
+    return [recounted(result, mode, word) for result in results]
 
 
 def worst_residual(results):
@@ -174,9 +214,10 @@ def table_text(results):
     """An RST simple table of the fits."""
     rows = [COLUMNS]
     for result in results:
-        rows.append([str(result["index"]), str(result["pixels"]), f"{result['gain']:.5f}",
-                     f"{result['gain_per_pixel']:.5f}", signed(result["offset_mv"], 2),
-                     signed(result["worst_residual_mv"], 3), ", ".join(result["flags"])])
+        per_pixel_text = "undefined" if result["gain_per_pixel"] is None else f"{result['gain_per_pixel']:.5f}"
+        rows.append([str(result["index"]), str(result["pixels"]), f"{result['gain']:.5f}", per_pixel_text,
+                     signed(result["offset_mv"], 2), signed(result["worst_residual_mv"], 3),
+                     ", ".join(result["flags"])])
     widths = [max(len(row[k]) for row in rows) for k in range(len(COLUMNS))]
     rule = "  ".join("=" * width for width in widths)
 
@@ -194,16 +235,18 @@ def write_plot(results, path, title):
 
     index = np.array([result["index"] for result in results])
     panels = [
-        ("gain per +1 pixel (V/V)", np.array([result["gain_per_pixel"] for result in results]),
+        ("gain per +1 pixel (V/V)",
+         np.array([np.nan if result["gain_per_pixel"] is None else result["gain_per_pixel"] for result in results]),
          GAIN_PER_PIXEL_LOW, GAIN_PER_PIXEL_HIGH),
         ("offset at A (mV)", np.array([result["offset_mv"] for result in results]),
          OFFSET_LOW_MV, OFFSET_HIGH_MV),
     ]
 
-    # Draw each figure against its own bounds, the ones outside in red
+    # Draw each figure against its own bounds, the ones outside in red. An undefined gain is not drawn.
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     for axis, (label, values, low, high) in zip(axes, panels):
-        outside = (values < low) | (values > high)
+        with np.errstate(invalid="ignore"):
+            outside = (values < low) | (values > high)
         axis.axhspan(low, high, color="tab:green", alpha=0.12, label="bounds")
         axis.axhline(low, color="gray", linestyle="--", linewidth=0.8)
         axis.axhline(high, color="gray", linestyle="--", linewidth=0.8)
@@ -226,12 +269,29 @@ def main(argv=None):
     parser.add_argument("--table", default="-", help="RST table to write (default: stdout)")
     parser.add_argument("--plot", help="PNG of gain per +1 pixel and offset against their bounds")
     parser.add_argument("--title", help="plot title (default: names the sweep file)")
+    parser.add_argument("--mode", type=int, choices=[0, 1, 2], default=patterns.HAAR_MODE,
+                        help="MODE of the sweep's readout (default: 0)")
+    parser.add_argument("--pattern", help="loaded pattern word in hexadecimal, for mode 2")
     arguments = parser.parse_args(argv)
+
+    # Check the mode and its pattern word
+    word = None
+    if arguments.pattern is not None:
+        try:
+            word = int(arguments.pattern, 16)
+        except ValueError:
+            word = -1
+        if not 0 <= word <= 0xFFFF:
+            print(f"vtest_fit: pattern '{arguments.pattern}' is not a 16-bit hexadecimal word", file=sys.stderr)
+            return 2
+    if (arguments.mode == patterns.LOADED_MODE) != (word is not None):
+        print("vtest_fit: mode 2 takes a --pattern word, and the other modes none", file=sys.stderr)
+        return 2
 
     # Read and check the whole sweep before printing any figure
     print(f"Reading {arguments.sweep}")
     try:
-        rows = read_sweep(arguments.sweep)
+        rows = read_sweep(arguments.sweep, arguments.mode)
     except SweepError as error:
         print(f"vtest_fit: {error}", file=sys.stderr)
         return 2
@@ -239,11 +299,15 @@ def main(argv=None):
     print(f"Read {len(rows)} rows, {len(levels)} VTEST levels from {levels[0] * 1e-6:.4f} "
           f"to {levels[-1] * 1e-6:.4f} V")
 
-    # Fit every coefficient
-    results = fit_sweep(rows)
+    # Fit every pattern read
+    results = fit_mode(rows, arguments.mode, word)
     for result in results:
-        if result["flags"]:
-            print(f"Coefficient {result['index']}: {', '.join(result['flags'])}")
+        if result["gain_per_pixel"] is None:
+            print(f"Coefficient {result['index']}: the pattern has no pixel of weight +1, so test mode "
+                  "makes no step and its gain is undefined")
+        bounds = bound_flags(result)
+        if bounds:
+            print(f"Coefficient {result['index']}: {', '.join(bounds)}")
 
     # Write the table and the plot
     text = table_text(results)
@@ -262,10 +326,12 @@ def main(argv=None):
         print(f"vtest_fit: cannot write {error.filename}: {error.strerror}", file=sys.stderr)
         return 1
 
-    outside = sum(1 for result in results if result["flags"])
+    undefined = sum(1 for result in results if result["gain_per_pixel"] is None)
+    outside = sum(1 for result in results if bound_flags(result))
     worst = worst_residual(results)
     print(f"fit: {len(results)} coefficients, {outside} outside bounds, "
-          f"worst residual {signed(worst['worst_residual_mv'], 3)} mV at index {worst['index']}")
+          + (f"{undefined} with an undefined gain, " if undefined else "")
+          + f"worst residual {signed(worst['worst_residual_mv'], 3)} mV at index {worst['index']}")
     return 0
 
 

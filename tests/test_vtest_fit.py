@@ -24,16 +24,19 @@ def nominal(index):
     return 0.0500 + 0.0005 * index, -30.0 + 2.0 * index
 
 
-def sweep_lines(levels=LEVELS, answers=None, deviations=None):
-    """CSV lines of a sweep, with deviations mapping an index to {level position: mV added to signal_mv}."""
+def sweep_lines(levels=LEVELS, answers=None, deviations=None, pixels=PIXELS):
+    """CSV lines of a sweep, with deviations mapping an index to {level position: mV added to signal_mv}.
+
+    The sweep holds one index for each entry of pixels, its count of +1 pixels.
+    """
     answers = answers or {}
     deviations = deviations or {}
     lines = [HEADER]
     for position, vtest in enumerate(levels):
-        for index in range(16):
+        for index in range(len(pixels)):
             per_pixel, offset = answers.get(index, nominal(index))
             reset = offset + (0.3 if position % 2 == 0 else -0.3)
-            signal = offset + per_pixel * PIXELS[index] * (vtest - 2.3) * 1000.0
+            signal = offset + per_pixel * pixels[index] * (vtest - 2.3) * 1000.0
             signal += deviations.get(index, {}).get(position, 0.0)
             lines.append(f"{vtest:.4f},{index},{reset:.4f},{signal:.4f}")
     return lines
@@ -265,3 +268,94 @@ def test_blank_lines_and_crlf_are_read(tmp_path):
     path.write_bytes(("\r\n".join(sweep_lines()) + "\r\n\r\n").encode())
     results = vtest_fit.fit_sweep(vtest_fit.read_sweep(str(path)))
     assert results[15]["gain_per_pixel"] == pytest.approx(nominal(15)[0], rel=1e-4)
+
+
+# Modes beyond the Haar set: Walsh patterns have 16 or 8 pixels of weight +1, and a loaded
+# pattern as many as its rows and columns give
+WALSH_PIXELS = [16] + [8] * 15
+THREE_ROWS = 0x7052
+NO_PLUS = 0x1001
+
+
+def test_plus_pixel_counts_in_each_mode():
+    print("counting +1 pixels of the Walsh set and of loaded patterns")
+    assert [vtest_fit.plus_pixels(index, 1) for index in range(16)] == WALSH_PIXELS
+    assert vtest_fit.plus_pixels(0, 2, THREE_ROWS) == 6
+    assert vtest_fit.plus_pixels(0, 2, NO_PLUS) == 0
+
+    # Three rows of weight -1 are read negated, with every pixel's weight unchanged
+    assert vtest_fit.plus_pixels(0, 2, 0x87F0) == 4
+
+
+def test_walsh_sweep_counts_walsh_pixels(tmp_path):
+    print("fitting a Walsh sweep with the Walsh set's +1 pixels")
+    path = write_sweep(tmp_path / "walsh.csv", sweep_lines(pixels=WALSH_PIXELS))
+    results = vtest_fit.fit_mode(vtest_fit.read_sweep(path, 1), 1)
+    assert [result["pixels"] for result in results] == WALSH_PIXELS
+    for result in results:
+        per_pixel, offset = nominal(result["index"])
+        assert result["gain"] == pytest.approx(per_pixel * WALSH_PIXELS[result["index"]], rel=1e-4)
+        assert result["gain_per_pixel"] == pytest.approx(per_pixel, rel=1e-4)
+        assert result["flags"] == []
+
+    # Read as Haar, the same sweep puts the detail coefficients far out of bounds
+    haar = vtest_fit.fit_mode(vtest_fit.read_sweep(path), 0)
+    assert haar[15]["gain_per_pixel"] == pytest.approx(4 * nominal(15)[0], rel=1e-4)
+    assert haar[15]["flags"] == ["gain high"]
+
+
+def test_loaded_sweep_known_gain(tmp_path):
+    print("fitting the sweep of a loaded pattern with six +1 pixels")
+    path = write_sweep(tmp_path / "loaded.csv", sweep_lines(pixels=[6]))
+    (result,) = vtest_fit.fit_mode(vtest_fit.read_sweep(path, 2), 2, THREE_ROWS)
+    assert result["index"] == 0 and result["pixels"] == 6
+    assert result["gain"] == pytest.approx(6 * nominal(0)[0], rel=1e-4)
+    assert result["gain_per_pixel"] == pytest.approx(nominal(0)[0], rel=1e-4)
+    assert result["offset_mv"] == pytest.approx(nominal(0)[1], abs=1e-6)
+    assert result["flags"] == []
+
+
+def test_loaded_sweep_holds_index_0_only(tmp_path):
+    print("refusing a loaded-pattern sweep that holds another index")
+    path = write_sweep(tmp_path / "loaded.csv", sweep_lines(pixels=[6, 6]))
+    with pytest.raises(vtest_fit.SweepError, match="line 3: index 1 is not read in mode 2"):
+        vtest_fit.read_sweep(path, 2)
+    path = write_sweep(tmp_path / "haar.csv", sweep_lines(pixels=[6]))
+    with pytest.raises(vtest_fit.SweepError, match="coefficient 1 is missing"):
+        vtest_fit.read_sweep(path, 0)
+
+
+def test_loaded_pattern_without_plus_pixel_has_undefined_gain(tmp_path):
+    print("reporting the gain of a pattern with no +1 pixel as undefined")
+    table, plot = tmp_path / "fit.rst", tmp_path / "fit.png"
+    finished = run_script(case("vtest_loaded_no_plus.csv"), "--mode", "2", "--pattern", f"{NO_PLUS:04x}",
+                          "--table", str(table), "--plot", str(plot))
+    assert finished.returncode == 0, finished.stderr
+    assert finished.stderr == ""
+    lines = finished.stdout.splitlines()
+    assert ("Coefficient 0: the pattern has no pixel of weight +1, so test mode makes no step and its gain "
+            "is undefined") in lines
+    assert lines[-1].startswith("fit: 1 coefficients, 0 outside bounds, 1 with an undefined gain, worst residual ")
+    (row,) = [line.split() for line in table.read_text().splitlines() if line[:1].isdigit()]
+    assert row[:2] == ["0", "0"] and row[3] == "undefined"
+    assert " ".join(row[6:]) == "gain undefined"
+    assert plot.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+    # The fit itself
+    (result,) = vtest_fit.fit_mode(vtest_fit.read_sweep(case("vtest_loaded_no_plus.csv"), 2), 2, NO_PLUS)
+    assert result["gain_per_pixel"] is None
+    assert abs(result["gain"]) < 1e-4
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--mode", "2"], "mode 2 takes a --pattern word, and the other modes none"),
+    (["--pattern", "7052"], "mode 2 takes a --pattern word, and the other modes none"),
+    (["--mode", "1", "--pattern", "7052"], "mode 2 takes a --pattern word, and the other modes none"),
+    (["--mode", "2", "--pattern", "70G2"], "pattern '70G2' is not a 16-bit hexadecimal word"),
+    (["--mode", "2", "--pattern", "17052"], "pattern '17052' is not a 16-bit hexadecimal word"),
+], ids=["no_word", "word_in_mode_0", "word_in_mode_1", "garbled_word", "long_word"])
+def test_mode_and_pattern_word_must_agree(tmp_path, arguments, message):
+    finished = run_script(case("vtest_loaded_no_plus.csv"), "--table", str(tmp_path / "fit.rst"), *arguments)
+    assert finished.returncode == 2
+    assert finished.stderr.splitlines() == [f"vtest_fit: {message}"]
+    assert not (tmp_path / "fit.rst").exists()
