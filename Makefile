@@ -45,7 +45,7 @@ $(BENCHES:%=bench-%): bench-%: built
 # Records too long for CI, from the model and from the transistors
 RECORDS := records/fourhaar_records.toml
 
-.PHONY: sweep read-twice
+.PHONY: sweep read-twice model-walsh model-loaded
 
 # Fit the model over a VTEST sweep of every coefficient at tt, from block runs at tt
 sweep: built
@@ -56,6 +56,18 @@ sweep: built
 # Read one image twice on the transistors at tt, with no pixel reset between the reads
 read-twice: built
 	signoff sim $(RECORDS) read_twice --corner tt -j 1 --out build/read_twice
+
+# The model against the transistors in test mode at tt, on the Walsh set's four pattern groups,
+# three runs at once, and on one loaded pattern whose +1 pixels are reset three rows at once
+MODEL_JOBS ?= 3
+
+model-walsh: built
+	signoff sim $(RECORDS) model_walsh --corner tt --at pattern_group=0,1,2,3 -j $(MODEL_JOBS) --out build/model_walsh
+	@grep -H '^error_mv' build/model_walsh/spec/model_walsh/*/command.log
+
+model-loaded: built
+	signoff sim $(RECORDS) model_loaded --corner tt -j 1 --out build/model_loaded
+	@grep -H '^error_mv' build/model_loaded/spec/model_loaded/*/command.log
 
 # Read the test image at tt and plot the coefficients. Conversions before the tile
 # bench's VAPS calibration stop (9.1 us) are the dark frame and are skipped.

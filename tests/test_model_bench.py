@@ -258,3 +258,95 @@ def test_upper_levels_leave_no_absolute_cosim_path(tmp_path):
     assert 'sim_args=["./sequencer.vvp"]' in text
     assert f"{model_bench.ROOT}/build/rtl" not in text
     assert (tmp_path / "sequencer.vvp").is_symlink()
+
+
+def test_model_takes_the_three_row_table_for_a_loaded_pattern(tmp_path):
+    print("running the model on a loaded pattern with three rows of weight +1 in test mode")
+    levels = {"vref": 1.6, "vaps": 1.48, "vrst": 2.3, "vtest": 1.6}
+    word = model_bench.patterns.masks((1, 1, 1, 0), (1, -1, 1, 0))
+    reads = model_bench.run_model(str(tmp_path), ideal_parameters(), levels, [0], mode=2, word=word)
+    ((reset, signal),) = model_bench.pair_up(reads, [0]).values()
+
+    # A reads three rows of (+,-,+,0) at Vint = 1.46 V. In B the six +1 pixels hold VTEST and the
+    # three -1 pixels VRST, each from the three-row table.
+    plus = 1.6 - 0.84 - 0.002 * 0.2
+    minus = 2.3 - 0.84 - 0.002 * 0.9
+    assert reset == pytest.approx(3 * (1.46 - 1.48) / 16, abs=2e-6)
+    assert signal == pytest.approx((6 * (plus - 1.48) - 3 * (minus - 1.48)) / 16, abs=2e-6)
+
+
+def test_group_patterns_in_each_mode():
+    print("choosing the indices read in each mode")
+    assert model_bench.group_patterns(0, 0) == [0, 1, 2, 3]
+    assert model_bench.group_patterns(1, 2) == [8, 9, 10, 11]
+    assert model_bench.group_patterns(2, 3) == [0]
+
+
+def pwl_points(text):
+    fields = text.split()
+    times = [float(field[:-1]) * 1e-9 if field.endswith("n") else float(field) for field in fields[0::2]]
+    return times, fields[1::2]
+
+
+def test_shift_waveforms_send_bit_15_first():
+    print("shifting a pattern word in on SCK and SDI")
+    word = 0x8001
+    sck, sdi = model_bench.shift_waveforms(word)
+    sck_times, sck_levels = pwl_points(sck)
+    sdi_times, sdi_levels = pwl_points(sdi)
+    assert sck_times == sorted(sck_times) and sdi_times == sorted(sdi_times)
+
+    # Sixteen SCK rises, each a third of a bit after SDI takes its bit
+    rises = [sck_times[k + 1] for k in range(len(sck_levels) - 1) if sck_levels[k] == "0"
+             and sck_levels[k + 1] == "{vddd}"]
+    assert len(rises) == 16
+    period = model_bench.SHIFT_PERIOD
+    for position, rise in enumerate(rises):
+        bit = (word >> (15 - position)) & 1
+        level_before = sdi_levels[max(k for k, time in enumerate(sdi_times) if time <= rise)]
+        assert level_before == ("{vddd}" if bit else "0"), f"bit {15 - position}"
+        assert rise == pytest.approx(model_bench.T_SHIFT + position * period + period / 3 + model_bench.SHIFT_EDGE)
+
+    # SCK is idle and SDI low well before START at 1 us
+    assert sck_levels[-1] == "0" and sdi_levels[-1] == "0"
+    assert max(sck_times[-1], sdi_times[-1]) < 0.95e-6
+
+
+def test_tile_deck_ties_sck_and_sdi_low_without_a_word(tmp_path, monkeypatch):
+    print("writing the test-mode tile deck with and without a pattern word")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    sck, sdi = model_bench.shift_waveforms(0x7052)
+    markers = {"T_DARK": "3.98e-06", "T_END": "9.02e-06", "SCK": sck, "SDI": sdi}
+    path = model_bench.write_deck(str(tmp_path), "loaded", "tile_test.sp", dict(shift=1, mode0=0, mode1=1),
+                                  markers)
+    text = open(path).read()
+    assert ".param shift=1" in text and ".param mode1=1" in text
+    assert f"vsdi sdi_s vss pwl({sdi})" in text
+    markers.update(SCK="0 0", SDI="0 0")
+    text = open(model_bench.write_deck(str(tmp_path), "haar", "tile_test.sp", dict(shift=0, mode0=0, mode1=0),
+                                       markers)).read()
+    assert ".param shift=0" in text
+    assert "\n.else\nrsck sck vss 1k\nrsdi sdi vss 1k\n.endif\n" in text
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--mode", "2", "--group", "0"], "mode 2 takes a --pattern word"),
+    (["--mode", "1", "--pattern", "7052", "--group", "0"], "mode 2 takes a --pattern word"),
+    (["--group", "4"], "pattern group 4 is outside 0..3"),
+])
+def test_main_refuses_a_mode_without_its_pattern(tmp_path, monkeypatch, capsys, arguments, message):
+    print(f"refusing {' '.join(arguments)}")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert model_bench.main(arguments + ["--folder", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("text", ["70G2", "17052", ""])
+def test_main_refuses_a_garbled_pattern_word(tmp_path, text):
+    print(f"refusing the pattern word '{text}'")
+    with pytest.raises(SystemExit) as stopped:
+        model_bench.main(["--mode", "2", "--pattern", text, "--folder", str(tmp_path)])
+    assert stopped.value.code == 2
