@@ -185,7 +185,6 @@ module tile_model (
     wout = summing_edges != settled_edges ? $sqrt(-1.0) : wout_settled;
   end
 
-
   // Parameter file of name = value lines. Icarus has no associative arrays, so the names read
   // and their values stand in two queues and are looked up by a linear search.
   string parameter_file;
