@@ -327,3 +327,11 @@ Icarus and the mode checks
 Three limits of Icarus 13.0 were met while the sequencer testbench learnt the modes. A ``return`` from inside two nested ``for`` loops of an automatic function makes vvp stop with a segmentation fault and no message (one loop is fine), so the bench's functions set a result variable and fall through. Icarus rejects a variable ``+:`` part-select of a packed struct member, so the bench reads a step's weights by shifting. ``sequence`` is a keyword of SystemVerilog and cannot name a variable.
 
 The swapped Walsh sequences of the planted fault sequencer_walsh_swapped leave every Haar read untouched, so only the Walsh checks catch it: 3,237 failures, the first a CSA state in phase C of Walsh pattern 2. Two loaded-pattern reads fail as well, because the faulty test-mode Walsh readout before each of them had reset the wrong pixels to VTEST.
+
+Model under Verilator
+---------------------
+The model stopped under Verilator 5.046 on its first parameter ("'6818.18' is not a number"). Its reader split a value with ``$sscanf(value, "%f%s", ...)`` and took a count of 1 as a number, but Verilator returns -1 when ``%s`` finds nothing where Icarus returns 1, and the parser of the reset-point names failed the same way. The reader now checks a number character by character and converts it with ``atoreal``. Icarus 13 has no associative arrays (``real values[string]`` does not compile), so the names and values read stand in two queues, looked up by name, and each parameter is taken out of them by name, so that a name left over is refused as unknown. Two more differences were met on the run bench: ``$finish`` does not stop a Verilator process at once, so the time-out that followed it fired (an ``else`` now guards it), and a lint warning stops a ``--binary`` build, so the bench's intended ``initial rst_n <= 1'b0`` and its computed time-out carry ``lint_off`` comments. tests/test_model_simulators.py runs the model in both simulators on one parameter file from a model-bench block run at tt, in seven readouts over the three modes, and compares their reads (0.000 uV apart), and it checks that both refuse the same six bad files with the same message.
+
+Three rows reset at once
+------------------------
+A loaded pattern with three rows of weight +1, or three of weight -1 read in T2, resets three rows at once, for which the model had no reset table and stopped. The pixel deck now also runs the held reset with three rows, and the model takes that table. At tt the deck grew from 19,091 to 24,113 time points, 67,850 to 85,742 iterations and 36.6 to 49.8 s of CPU (``rusage all`` on the deck of the model bench's group 0 run, run by hand before and after). On a mode-2 run with rows (+1, +1, +1, 0), taking the four-row table in place of the three-row one moves conversion B by 0.18 mV and the two-row table by 0.22 mV.
