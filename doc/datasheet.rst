@@ -495,8 +495,8 @@ within 0.406 mV at both VAPS offsets. The design notes list every figure with it
 Area and power
 --------------
 
-The drawn column stage is 25,444 um2 (signoff/column_amp.toml). The sequencer routes on a 153.4 x 153.4 um
-die (452 cells, of which 60 flip-flops), from flow/run.sh. The other blocks are not drawn yet. The tile
+The drawn column stage is 25,444 um2 (signoff/column_amp.toml). The sequencer routes on a 185.6 x 185.6 um
+die (666 cells, of which 97 flip-flops), from ``bash flow/run.sh`` on commit 25b5b62. The other blocks are not drawn yet. The tile
 draws 1.31 mW from VDD and VDDD during a readout at 3.3 V and 27 C (tile bench).
 
 Plots
@@ -553,11 +553,19 @@ block is written as its equation:
    * - output
      - WOUT reads invalid (NaN) from any switch edge of the summing stage until 400 ns after the last one
 
+The model follows every mode of the sequencer with no parameter of its own for them, because it runs the
+sequencer's own weights. It reads its parameters from a file of ``name = value`` lines given by
+``+params=FILE``, and refuses an unknown, repeated or missing name and a value that is not a number. It
+runs the same under Icarus and under Verilator (``verilator --binary --timing``): tests/test_model_simulators.py
+runs both on one parameter file from a block run at tt, in the three modes, and their reads agree to
+within 1 uV. benches/model_run.sv runs the model from the command line with ``+mode=N`` and, in mode 2,
+``+pattern=HHHH``, the pattern word in hexadecimal.
+
 Its parameters come from block runs at the corner in question, made by the model bench
 (scripts/model_bench.py) with the decks under benches/model. The pixel deck resets a 4 x 4 array, with
 one drain for each column, to eight drain levels from 1.4 to 2.4 V. It runs the reset with every plate on
-its follower and four rows reset together, and with the plates held at VAPS and four, two or one rows
-reset together, and samples a plate 1 us after its reset as test mode does. The column deck runs one
+its follower and four rows reset together, and with the plates held at VAPS and four, three, two or one
+rows reset together, and samples a plate 1 us after its reset as test mode does. The column deck runs one
 extracted column stage with its four pixels through two conversions at each C1 setting, one with every
 row at weight 0 (offset and injection) and one with every row +1 (gain). The summing deck does the same
 with its column inputs at VREF and 0.3 V below, and its figures also give the summing_gain row. An
@@ -570,17 +578,25 @@ Sequencer
 rtl/sequencer.sv is synthesisable SystemVerilog. On the tile it runs inside ngspice through d_cosim with
 Icarus, and its outputs reach the level shifters through kit buffer cells (sg13g2_buf_2 at VDDD).
 benches/sequencer_bench.sv is a self-checking testbench around the sequencer and the model. It runs
-every pattern in normal and test mode, both settings of each gain, ALL and single coefficients, START
-during a conversion, EXPOSE during a readout, one image read twice, and RST_N asserted in each of the
-eight phases. At every clock level it compares every switch output with a phase table that the bench
-builds itself, checks VALID, INDEX and CONV_B, and at every VALID fall it holds WOUT of the model to the
-readout equation within 4 mV. benches/sequencer_reset.sv asserts RST_N at power-up and twice during
-readouts, and counts every output bit that is unknown. ``bash benches/sequencer.sh bench reset`` runs
-both.
+every Haar and Walsh pattern in normal and test mode, 32 loaded patterns drawn with a fixed seed, both
+settings of each gain, ALL and single coefficients, START during a conversion, EXPOSE during a readout,
+one image read twice, and RST_N asserted in each of the eight phases. For the modes it also runs the
+all-zero pattern, rows and columns with both bits set, two, three and four rows of weight -1, a pattern
+shifted in during a readout and between conversions A and B of test mode, MODE changed between STARTs,
+MODE 3, and RST_N during a shift. The bench keeps its own copy of the pattern register and decodes the
+latched word itself. At every clock level it compares every switch output and FLAG with a phase table
+that it builds itself, checks VALID, INDEX and CONV_B, asserts that RS never moves in C or D and that
+SR2 is open whenever a CSA or CSB line opens, and at every VALID fall it holds WOUT of the model to the
+readout equation within 4 mV. benches/sequencer_reset.sv asserts RST_N at power-up, during readouts and
+during a shift, runs a loaded readout before any pattern is shifted in, and counts every one of the 31
+output bits that is unknown. ``bash benches/sequencer.sh bench reset`` runs both (651 reads, 272,805
+output checks and 999 reset checks, 0 failures and 0 unknown outputs on commit b3f7beb).
 
 flow/run.sh takes the sequencer through the kit's stock OpenROAD flow (ihp-sg13g2 platform) up to the
 final report, with CORNERS = slow fast and a 5% derate, and stops before the flow's ``make lvs``, which
-fails as installed. flow/sequencer.sdc defines PHI1 and PHI2 on their ports with their real waveforms.
+fails as installed. flow/sequencer.sdc defines PHI1 and PHI2 on their ports with their real waveforms,
+and SCK as a 10 MHz clock of its own, asynchronous to them, because the host keeps SCK still while START
+is high.
 Both reach most registers through the OR gate, so register paths are timed between the rising edges of
 both. The controls are asynchronous and bounded to 10 ns from their pins. Every output must follow its
 clock edge within 5 ns, because the switch outputs are registers gated by the level of PHI1 or PHI2 and
