@@ -17,8 +17,8 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 # configuration names is built before any bench runs, and one with no source stops make.
 BUILT := $(sort $(shell grep -rhoE 'build/(netlist|layout|rtl)/[A-Za-z0-9_]+[.](spice|gds|vvp)' \
   signoff records crossings spice))
-BENCHES := tile column_linearity settle_column settle_summing pixel_gain noise stability startup drivers offset \
-  summing_gain model sequencer
+BENCHES := tile tile_modes column_linearity settle_column settle_summing pixel_gain noise stability startup drivers \
+  offset summing_gain model sequencer
 
 .PHONY: all built netlists rtl readout check test signoff pending clean $(BENCHES:%=bench-%)
 
@@ -37,6 +37,10 @@ build/netlist/%.spice: cells/%.sch
 
 # Regenerate the stability deck from its case table
 benches/stability.sp: tools/stability_deck.py
+	$(PYTHON) $<
+
+# Regenerate the modes deck from its image, its timeline and the loaded patterns
+benches/tile_modes.sp: tools/tile_modes_deck.py scripts/tile_readout.py scripts/patterns.py
 	$(PYTHON) $<
 
 $(BENCHES:%=bench-%): bench-%: built
@@ -113,6 +117,20 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $(RTL)
+
+# Read the Walsh set and the loaded patterns at ss_cold and ff_hot, two runs side by side. CI
+# reads them at tt only, because three runs of this length do not fit its time on 8 cores.
+MODES_CORNERS_DIR := build/tile_modes_corners
+
+.PHONY: tile-modes-corners
+
+tile-modes-corners: built
+	signoff sim $(CONFIG) tile_modes --corner ss_cold,ff_hot -j 2 --out $(MODES_CORNERS_DIR)
+	@for corner in ss_cold ff_hot; do \
+	  echo "$$corner:"; \
+	  grep -E '^(walsh_error_mv|pattern_error_mv|flag_errors|dark_max_v|vaps_v) = ' \
+	    $(MODES_CORNERS_DIR)/spec/tile_modes/$$corner/run.log; \
+	done
 
 # Crossed corners, run once outside CI. Every run writes a log whatever its outcome,
 # so a failed simulation still reaches the table.
