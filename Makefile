@@ -128,8 +128,8 @@ tile-modes-corners: built
 	signoff sim $(CONFIG) tile_modes --corner ss_cold,ff_hot -j 2 --out $(MODES_CORNERS_DIR)
 	@for corner in ss_cold ff_hot; do \
 	  echo "$$corner:"; \
-	  grep -E '^(walsh_error_mv|pattern_error_mv|flag_errors|dark_max_v|vaps_v) = ' \
-	    $(MODES_CORNERS_DIR)/spec/tile_modes/$$corner/run.log; \
+	  grep -hE '^(vaps_v|walsh_error_mv|pattern_error_mv|flag_errors) = ' \
+	    $(MODES_CORNERS_DIR)/spec/tile_modes/$$corner/run.log $(MODES_CORNERS_DIR)/spec/tile_modes/$$corner/post.log; \
 	done
 
 # Crossed corners, run once outside CI. Every run writes a log whatever its outcome,

@@ -226,7 +226,9 @@ def deck():
 
 
 SETTING = """\
-* Integrate with the trapezoidal rule at the block decks' Newton tolerance
+* Integrate with the trapezoidal rule at the block decks' Newton tolerance. The time-step tolerance
+* below is half the tile bench's, because at 20 the trapezoidal rule stops with 'timestep too small'
+* on pixel 0's photodiode at ff_hot for some images whose pixel 0 swings 0.8 V (design notes).
 .option method=trap reltol=1e-4"""
 
 XTRTOL = """\
