@@ -336,6 +336,14 @@ are schematics with junction areas and estimated wire loads.
      - 0.85, 1.15, 0.50 mV
      - at most 8 mV
      - whole tile, extracted column stages
+   * - walsh_error (project row, tile_modes bench)
+     - 0.95 mV at tt; 1.26, 0.62 mV at ss_cold and ff_hot, recorded
+     - at most 8 mV
+     - whole tile, extracted column stages
+   * - pattern_error (project row, tile_modes bench)
+     - 0.86 mV at tt; 1.16, 0.62 mV at ss_cold and ff_hot, recorded
+     - at most 8 mV
+     - whole tile, extracted column stages
    * - power (tile bench)
      - 1.31 mW at tt
      - at most 2.2 mW
@@ -434,6 +442,64 @@ patterns, model against transistors, at VTEST = 1.6 V. Group 0 is the worst at e
 conversion B of LL and of index 1, whose reads swing WOUT furthest. The model takes a reset table for
 each number of rows reset at once, because the rows whose reset opens together kick their drains.
 
+The tile_modes bench (benches/tile_modes.sp, written by tools/tile_modes_deck.py) reads another image,
+with eight pixels at the full 0.8 V swing, in the Walsh set and then in six loaded patterns, each shifted
+in on SCK and SDI while the pattern before it converts and read with one START in mode 2. The walsh_error
+and pattern_error rows are judged at tt in CI (``signoff sim signoff/fourhaar.toml tile_modes --corner tt``
+on commit 36873ee gave the figures above). ss_cold and ff_hot are recorded by ``make tile-modes-corners``
+(commit 42133af, same deck), because the deck takes about 2.1 times the CPU of the tile bench and CI has
+no room for two more runs of that length.
+
+.. list-table:: Loaded patterns of the tile_modes bench
+   :header-rows: 1
+
+   * - read
+     - rows loaded
+     - columns loaded
+     - read by the tile as
+     - pixels of weight -1
+   * - random
+     - (+1, -1, -1, -1)
+     - (-1, +1, -1, -1)
+     - rows (-1, +1, +1, +1), columns (+1, -1, +1, +1), negated at START
+     - 6
+   * - zeros
+     - (+1, 0, -1, +1)
+     - (0, +1, -1, 0)
+     - as loaded
+     - 3
+   * - eight
+     - (+1, +1, -1, -1)
+     - (+1, -1, +1, +1)
+     - as loaded
+     - 8
+   * - negated
+     - (-1, -1, -1, -1)
+     - (+1, -1, -1, 0)
+     - rows (+1, +1, +1, +1), columns (-1, +1, +1, 0), negated at START
+     - 4
+   * - flagged
+     - row 0 with both bits, (both, -1, +1, +1)
+     - column 1 with both bits, (+1, both, -1, +1)
+     - rows (0, -1, +1, +1), columns (+1, 0, -1, +1), FLAG high
+     - 4
+   * - filter
+     - (+1, 0, -1, 0)
+     - (+1, +1, +1, +1)
+     - as loaded
+     - 4
+
+FLAG read high through the flagged pattern and low at every other read (flag_errors = 0 at every
+corner). The largest outputs were LL at 545.9 mV below VREF and the eight-pixel pattern at 246.6 mV above
+it, at tt. Each loaded pattern takes 4 us, because a START is accepted only in an idle slot and its
+conversion runs in the slot after.
+
+The model reads the Walsh set in test mode as the transistors do. ``make model-walsh`` (the model bench
+in mode 1, outside CI) gave 0.255, 0.165, 0.170 and 0.219 mV for pattern groups 0 to 3 at tt, and
+``make model-loaded``, a loaded pattern with three rows of weight +1 (rows (+1, +1, +1, 0), columns (+1,
+-1, +1, 0)), gave 0.072 mV, against a target of 4 mV (``signoff sim records/fourhaar_records.toml
+model_walsh`` and ``model_loaded`` at tt on commit c51aff0).
+
 On the drawn column stage alone, signoff/column_amp.toml gives DRC 0 errors, an LVS match with 81 devices
 and 12 ports, an area of 25,444 um2 and the column_linearity row above, on a bench that holds only the
 extracted stage: its plates are driven through the pixel follower's output impedance (84.34, 72.75 and
@@ -507,6 +573,13 @@ Plots
 
 The sixteen coefficients of the tile bench's test image at tt, beside the equation, with extracted
 column stages (the tile run at tt of ``bash .ci/run`` on commit 6b4ee4f, drawn by scripts/plot_readout.py).
+
+.. image:: walsh_tt.png
+   :alt: the sixteen Walsh coefficients and six loaded patterns at tt beside the equation
+
+The sixteen Walsh coefficients and the six loaded patterns of the tile_modes bench's image at tt,
+beside the equation, with extracted column stages (``signoff sim signoff/fourhaar.toml tile_modes
+--corner tt`` on commit 36873ee, drawn by scripts/plot_readout.py with ``--modes``).
 
 .. image:: column_linearity.png
    :alt: column stage output against the summed pixel swing at tt, with its deviation from the best-fit line
