@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the tile was reviewed before any design work by reviewers who had only the specification and the plan. A second reading of the plan raised two more cases (11 and 12), which nothing simulated before them. A review of the first landed tile raised cases 13 to 15, and the crossed corners raised 16 and 17. A review of the test mode, the real-number model and the model bench, by a reviewer with only the specification, the plan and that work, raised cases 18 to 22. A review of that work, the drawn column stage and the CI time raised cases 23 to 29. The table keeps each failing case, its severity, the fix and the bench, row or run that covers it. Figures name their run. "Full run" means the whole ``signoff run signoff/fourhaar.toml`` on commit e452f07, at schematic level.
+The plan of the tile was reviewed before any design work by reviewers who had only the specification and the plan. A second reading of the plan raised two more cases (11 and 12), which nothing simulated before them. A review of the first landed tile raised cases 13 to 15, and the crossed corners raised 16 and 17. A review of the test mode, the real-number model and the model bench, by a reviewer with only the specification, the plan and that work, raised cases 18 to 22. A review of that work, the drawn column stage and the CI time raised cases 23 to 29. A review of the plan for the readout modes, further layout and the 8 x 8 extension raised cases 30 to 36, of which 33, 34 and 36 concern the 8 x 8 extension, which is not built. The table keeps each failing case, its severity, the fix and the bench, row or run that covers it. Figures name their run. "Full run" means the whole ``signoff run signoff/fourhaar.toml`` on commit e452f07, at schematic level.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,38 @@ The plan of the tile was reviewed before any design work by reviewers who had on
      - record
      - Nothing beyond case 26. The held-out cases were not run again here.
      - case 26
+   * - 30
+     - A loaded pattern with rows (-1, -1, -1, -1) and columns (-1, 0, 0, 0) has only four pixels of weight +1, yet every column stage sees four rows of weight -1 and drives Vamp near VREF + 0.82 V = 2.42 V at 0.8 V swings, past the 2.0 V over which the OTA's gain is budgeted. Five of sixteen random row sign vectors have three or four -1 entries.
+     - serious
+     - An accepted START negates every row and column weight of a loaded pattern with more than two rows of weight -1, which leaves each pixel's weight unchanged. The datasheet states the rule that remains, at most eight pixels of weight -1 at the highest gain.
+     - sequencer_bench with two, three and four rows of weight -1, normal and test mode, 0 failures (commit b3f7beb). tile_modes bench: the random pattern with three -1 rows and the pattern with four, both read negated, within 0.86 mV at tt, 1.16 mV at ss_cold and 0.62 mV at ff_hot with every other loaded read (commits 36873ee and 42133af).
+   * - 31
+     - The sequencer took a pattern's weights when a conversion started, 0.5 to 3 us after START, and again before T1 in test mode, so a pattern shifted in after START, or between conversions A and B, would be read in part or in place of the one started.
+     - serious
+     - An accepted START copies the shift register into a pattern latch with MODE, COEF and the gains, and the readout reads only the latch. The host keeps SCK still while START is high.
+     - sequencer_bench: patterns shifted in during a readout, inside conversion A, between conversions A and B of test mode, during R2 and during T1, 0 failures; the planted variants that read the register or MODE live instead of the latch were each caught. tile_modes bench: every loaded pattern after the first is shifted in while the one before converts.
+   * - 32
+     - The 40-minute CI target held only if every tile deck took its loosest setting, with no margin for the machine.
+     - serious
+     - The modes bench runs in CI at tt alone, and its ss_cold and ff_hot runs are a make target (``make tile-modes-corners``), because it takes about 2.1 times the CPU of the tile bench. Its setting, the trapezoidal rule at reltol 1e-4 with ``xtrtol`` 10, was chosen on three images at ff_hot, where ``xtrtol`` 20 stopped on one of them.
+     - the CI run in the README
+   * - 33
+     - In 8 x 8 test mode a level-3 detail steps all 64 pixels, because each tile runs its own LL pattern, and LL8's gain per pixel falls under the fit's lower bound.
+     - serious
+     - A step enable for each tile and an expected gain for each class of coefficient, in the plan.
+     - not built: the 8 x 8 extension is not started
+   * - 34
+     - A 64-coefficient read of four tiles is over 200 minutes of CPU a corner.
+     - serious
+     - CI runs short windows that each start from their own frame reset, and the full read is a recorded make target, in the plan.
+     - not built: the 8 x 8 extension is not started
+   * - 35
+     - A loaded pattern with no pixel of weight +1 takes no test step, and the fit's gain per +1 pixel divided by zero.
+     - minor
+     - The fit counts the +1 pixels of the pattern read in its mode (``--mode`` and ``--pattern``) and reports the gain of a pattern with none as undefined, with a message, in place of a figure.
+     - tests/test_vtest_fit.py on tests/cases/vtest_loaded_no_plus.csv; sequencer_bench checks that such a pattern's conversion B equals its conversion A.
+   * - 36
+     - The third stage of the 8 x 8 block adds its own finite gain, offset, injection and settling to the level-3 coefficients, on top of a tile LL budget that already uses most of its 8 mV.
+     - minor
+     - The level-3 coefficients get a budget of their own before their limit is set, in the plan.
+     - not built: the 8 x 8 extension is not started
