@@ -335,3 +335,11 @@ The model stopped under Verilator 5.046 on its first parameter ("'6818.18' is no
 Three rows reset at once
 ------------------------
 A loaded pattern with three rows of weight +1, or three of weight -1 read in T2, resets three rows at once, for which the model had no reset table and stopped. The pixel deck now also runs the held reset with three rows, and the model takes that table. At tt the deck grew from 19,091 to 24,113 time points, 67,850 to 85,742 iterations and 36.6 to 49.8 s of CPU (``rusage all`` on the deck of the model bench's group 0 run, run by hand before and after). On a mode-2 run with rows (+1, +1, +1, 0), taking the four-row table in place of the three-row one moves conversion B by 0.18 mV and the two-row table by 0.22 mV.
+
+Setting of the modes deck
+-------------------------
+The tile_modes deck first took the tile bench's setting, the trapezoidal rule at reltol 1e-4 with ``xtrtol`` 20. Tried on three images at ff_hot (its own; the tile bench's image with pixel 0 at 0.8 V; one with full swings on pixels 2 to 7, 9 and 13, so that every pixel swings 0.8 V in one of them), it stopped on the second with "timestep too small" on pixel 0's photodiode (xd0) at 58.56 us, at the start of phase D of the negated pattern, after 28,274 time points and 217,569 iterations. ``xtrtol`` 15 read all three at ff_hot (145,328 to 145,754 iterations), and ``xtrtol`` 10 read all three at all three corners (169,628 to 173,539 iterations). The deck takes ``xtrtol`` 10, a factor of two from the setting that failed, at about 1.19 times the iterations of 15. At ff_hot on its own image every read stayed within 0.014 mV across 10, 15 and 20, and at tt the default (184,785 iterations) moved its two figures by 0.003 mV at most. Its three runs took 170,072, 172,776 and 173,461 iterations at tt, ss_cold and ff_hot, against 79,129 for the tile bench at tt, because the deck is 67 us long against 43 us and takes the tighter time-step control.
+
+Loaded pattern cadence
+----------------------
+The first draft of the modes deck raised each loaded pattern's START 3 us after the one before, and the START fell while the previous pattern still converted, so it was ignored. A START is accepted only once the tile is idle, at the second clock rise after it rises, and its conversion then starts at the next slot, so one loaded pattern takes 4 us. The deck raises START every 4 us and keeps SCK still while START is high.
