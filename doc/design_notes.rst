@@ -342,4 +342,4 @@ The tile_modes deck first took the tile bench's setting, the trapezoidal rule at
 
 Loaded pattern cadence
 ----------------------
-The first draft of the modes deck raised each loaded pattern's START 3 us after the one before, and the START fell while the previous pattern still converted, so it was ignored. A START is accepted only once the tile is idle, at the second clock rise after it rises, and its conversion then starts at the next slot, so one loaded pattern takes 4 us. The deck raises START every 4 us and keeps SCK still while START is high.
+The plan counted about 3 us for each loaded pattern read with its own START. A START is accepted only once the tile is idle, in phase B of the first idle slot, and its conversion runs in the slot after, so one loaded pattern takes 4 us, twice a conversion. The modes deck raises START every 4 us and keeps SCK still while START is high. A sensor that reads many random patterns for compressive sampling therefore reads at half the rate of ALL in modes 0 and 1.
