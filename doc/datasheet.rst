@@ -312,9 +312,9 @@ In mode 1, W0,0 has sixteen and every other Walsh pattern eight. A loaded patter
 Results
 -------
 
-Every figure below comes from ``bash .ci/run`` on a clean clone of commit 6b4ee4f with an empty HOME,
+Every figure below comes from ``bash .ci/run`` on a clean clone of commit 01bf445 with an empty HOME,
 in which ``signoff run signoff/fourhaar.toml`` and ``signoff run signoff/column_amp.toml`` both ended in
-SIGNOFF PASS (33 min 17 s on 8 cores, 237 min of CPU), unless a row names another run. Figures are given at tt, ss_cold and ff_hot in that order. The corners are tt (3.3 V,
+SIGNOFF PASS (14 min 22 s on 8 cores, 94 min of CPU), unless a row names another run. Figures are given at tt, ss_cold and ff_hot in that order. The corners are tt (3.3 V,
 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 85 C, passives bcs), each with VDDD at
 1.2, 1.08 and 1.32 V. The source says what was simulated: the column stage is its extracted layout
 wherever a bench instantiates it, and the pixels, the summing stage, the bias network and the drivers
@@ -393,7 +393,7 @@ are schematics with junction areas and estimated wire loads.
      - at most 5 %
      - schematic
    * - model_agreement (groups 0 to 3)
-     - 0.280, 0.046, 0.048, 0.047 mV; 0.323, 0.058, 0.059, 0.060 mV; 0.452, 0.059, 0.061, 0.059 mV
+     - 0.279, 0.046, 0.048, 0.047 mV; 0.323, 0.058, 0.059, 0.060 mV; 0.452, 0.059, 0.059, 0.060 mV
      - at most 4 mV
      - model against the whole tile in test mode, extracted column stages
    * - sequencer_bench
@@ -409,11 +409,11 @@ are schematics with junction areas and estimated wire loads.
      - 0
      - stock OpenROAD flow
    * - flow_setup
-     - 1.968 ns
+     - 1.880 ns
      - at least 0
      - stock OpenROAD flow, slow and fast corners, 5% derate
    * - flow_hold
-     - 0.124 ns
+     - 0.123 ns
      - at least 0
      - stock OpenROAD flow, slow and fast corners, 5% derate
    * - sr2_lead (project row)
@@ -445,10 +445,10 @@ each number of rows reset at once, because the rows whose reset opens together k
 The tile_modes bench (benches/tile_modes.sp, written by tools/tile_modes_deck.py) reads another image,
 with eight pixels at the full 0.8 V swing, in the Walsh set and then in six loaded patterns, each shifted
 in on SCK and SDI while the pattern before it converts and read with one START in mode 2. The walsh_error
-and pattern_error rows are judged at tt in CI (``signoff sim signoff/fourhaar.toml tile_modes --corner tt``
-on commit 36873ee gave the figures above). ss_cold and ff_hot are recorded by ``make tile-modes-corners``
-(commit 42133af, same deck), because the deck takes about 2.1 times the CPU of the tile bench and CI has
-no room for two more runs of that length.
+and pattern_error rows are judged at tt in CI, which gave the figures above, as did ``signoff sim
+signoff/fourhaar.toml tile_modes --corner tt`` on commit 36873ee. ss_cold and ff_hot are recorded by
+``make tile-modes-corners`` (commit 42133af, same deck), because the deck takes 2.1 to 2.4 times the CPU
+of the tile bench, and on a loaded CI machine two more runs of that length would take CI past 40 minutes.
 
 .. list-table:: Loaded patterns of the tile_modes bench
    :header-rows: 1

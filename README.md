@@ -99,29 +99,39 @@ The drawn-bench figures come from `signoff run signoff/column_amp.toml` on commi
 
 The datasheet, doc/datasheet.rst, has every row of the specification with its figure at each corner, its source (model, schematic or extracted layout) and its run, the test-mode timing and fit, the crossed corners and the plots.
 
-In `bash .ci/run` on a clean clone of commit 6b4ee4f with an empty HOME (33 min 17 s on 8 cores, 235 min of user CPU and 2 min of system CPU), `signoff run` ended in SIGNOFF PASS on signoff/column_amp.toml, with its layout fault caught, and in SIGNOFF PASS on signoff/fourhaar.toml, with all 21 rows met and all six planted faults caught. signoff/pending holds no row. The same command on a fresh clone of commit dae8312, in a temporary folder whose name has capitals, gave identical figures in spec/values.csv in 32 min 22 s (231 min of user CPU).
+In `bash .ci/run` on a clean clone of commit 01bf445 with an empty HOME (14 min 22 s on 8 cores, 92 min of user CPU and 2 min of system CPU), `signoff run` ended in SIGNOFF PASS on signoff/column_amp.toml, with its layout fault caught, and in SIGNOFF PASS on signoff/fourhaar.toml, with all 23 rows met and all seven planted faults caught. signoff/pending lists only the two locked blocks that are not built yet (the drawn summing stage and the drawn analog block). Every figure of the rows that were there before is the one of the CI run of commit 6b4ee4f (33 min 17 s on a loaded machine), except model_agreement, which moved by 0.002 mV at most, and the flow's slacks.
 
 | row | tt, ss_cold, ff_hot | limit |
 | --- | --- | --- |
 | coefficient_error (whole tile, extracted column stages) | 0.85, 1.15, 0.50 mV | at most 8 mV |
+| walsh_error (Walsh set, whole tile) | 0.95 mV in CI; 1.26, 0.62 mV recorded by `make tile-modes-corners` | at most 8 mV |
+| pattern_error (six loaded patterns, whole tile) | 0.86 mV in CI; 1.16, 0.62 mV recorded | at most 8 mV |
 | model_agreement (worst of four pattern groups) | 0.28, 0.32, 0.45 mV | at most 4 mV |
+| model in the Walsh set, test mode (recorded, `make model-walsh`) | 0.26 mV at tt | 4 mV |
 | column_linearity (drawn stage alone, column_amp.toml) | 0.0339, 0.0184, 0.0461 mV | at most 4 mV |
 | power at 3.3 V and 27 C | 1.31 mW | at most 2.2 mW |
 | noise (estimate from .noise) | 291, 260, 337 uV | at most 800 uV |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 |
-| flow_routing, flow_setup, flow_hold | 0 violations, 1.968 ns, 0.124 ns | 0, at least 0, at least 0 |
+| flow_routing, flow_setup, flow_hold | 0 violations, 1.880 ns, 0.123 ns | 0, at least 0, at least 0 |
+
+The recorded ss_cold and ff_hot figures of the modes bench come from `make tile-modes-corners` on commit 42133af, and the model's Walsh figure from `signoff sim records/fourhaar_records.toml model_walsh --corner tt` for pattern groups 0 to 3 on commit c51aff0 (0.255, 0.165, 0.170 and 0.219 mV).
 
 ![Sixteen coefficients at tt](doc/readout_tt.png)
 
-The image is the tt tile run of that CI run, with extracted column stages, each coefficient beside the equation.
+The image is the tt tile run of the CI run of commit 6b4ee4f, with extracted column stages, each coefficient beside the equation. Its figures are unchanged since.
+
+![Walsh set and loaded patterns at tt](doc/walsh_tt.png)
+
+The Walsh set and the six loaded patterns of the modes bench at tt (`signoff sim signoff/fourhaar.toml tile_modes --corner tt` on commit 36873ee, the same figures as the CI run).
 
 ## Bench run times
 
-Each bench's `minutes` is at least three times its time alone. The times are user CPU of one `signoff sim` with `-j 1`, measured while other simulations shared the machine, so they read high.
+Each bench's `minutes` is at least three times its time alone. The times are user CPU of one `signoff sim` with `-j 1` in the CI run of commit 6b4ee4f, on a machine that other simulations shared, so they read high. The CI run of commit 01bf445 ran on a quieter machine, about five times as fast: there the tile deck took 134 s of transient analysis at tt, the modes deck 319 s (170,072 iterations, 2.4 times the tile's CPU), the model's test-mode tile deck 83 to 126 s, and the whole CI 14 min 22 s.
 
 | bench | runs per corner | time of one run | slowest | minutes |
 | --- | --- | --- | --- | --- |
 | tile | 1 | 12 min 44 s of transient analysis at tt in the CI run above, 79,244 Newton iterations | ff_hot, 13 min 42 s | 120 |
+| tile_modes | 1, at tt only in CI | 319 s of transient analysis at tt in the CI run of commit 01bf445, 170,072 iterations, about 2.1 to 2.4 times the tile deck | ff_hot, 399 s (`make tile-modes-corners`) | 120 |
 | model | 4 (pattern groups) | test-mode tile deck 7 min 41 s to 8 min 9 s of transient analysis at tt in the CI run, about 49,500 iterations each, plus the block decks (pixel deck about 2 min 17 s) | ff_hot, 10 min 14 s for the tile deck | 100 |
 | column_linearity | 1 | 33 s at tt | ss_cold, 36 s | 5 |
 | column_linearity in column_amp.toml | 1 | 14 s at tt (`signoff sim signoff/column_amp.toml column_linearity --corner tt`) | ss_cold, 16 s | 2 |
@@ -134,11 +144,11 @@ Each bench's `minutes` is at least three times its time alone. The times are use
 | startup | 1 | 21 s at tt | ss_cold, 30 s | 5 |
 | drivers | 1 | 1 min 27 s at tt | ss_cold, 1 min 33 s | 6 |
 | offset | 30 samples at tt | 3 min 4 s for the 30, about 6 s a sample | tt only | 5 |
-| sequencer | 1 (no corner) | 5.8 s | | 1 |
+| sequencer | 1 (no corner) | 7.3 s with the modes (commit b3f7beb) | | 1 |
 | flow | 1 (no corner) | 3 min 42 s wall, 4 min 33 s of CPU on 2 cores | | 20 |
 | column_amp.toml, whole run | | 30 s wall, 1 min 11 s of CPU (DRC 17 s) | | |
 
-The whole CI run took 33 min 17 s on 8 cores and 237 minutes of CPU, within the 40 minutes it must keep and over the 30 it aims at. The spec check took 29 min 13 s and the six planted faults 3 min 26 s. The two long decks run on the trapezoidal rule at reltol 1e-4 with a looser time-step tolerance, and each block bench on the loosest setting that moved none of its figures by more than a tenth of its margin, which halves their Newton iterations; doc/design_notes.rst has the settings table with its runs. The locked model_agreement row still asks for twelve 27 us transistor runs of the tile in test mode, now about 8 to 10 minutes each.
+The CI run of commit 6b4ee4f took 33 min 17 s on 8 cores and 237 minutes of CPU, within the 40 minutes it must keep and over the 30 it aims at. The spec check took 29 min 13 s and the six planted faults 3 min 26 s. The modes add one run of the modes deck at tt (about 27 minutes of CPU on that machine, by its ratio to the tile deck), a fifth table in the model's pixel deck (26% more of that deck's CPU, twelve times) and Verilator builds in the tests. In the CI run of commit 01bf445 the spec check took 12 min 41 s and the seven planted faults 57 s. The two long decks run on the trapezoidal rule at reltol 1e-4 with a looser time-step tolerance, and each block bench on the loosest setting that moved none of its figures by more than a tenth of its margin, which halves their Newton iterations; doc/design_notes.rst has the settings table with its runs. The locked model_agreement row still asks for twelve 27 us transistor runs of the tile in test mode, now about 8 to 10 minutes each.
 
 ## Running
 
@@ -151,8 +161,11 @@ You need ngspice 45 with d_cosim and Icarus Verilog, xschem, Magic, Netgen and K
 | `make layout` | draws the column stage with Magic into build/layout/column_amp.gds |
 | `make layout-png` | redraws doc/column_amp_layout.png from the GDS with KLayout's Python module (`PYTHON_EXE`) |
 | `make crossings` | runs the block benches at the five crossed corners and the tile at VAPS 30 mV off, outside CI, and writes build/crossings/table.rst (about 1 hour on 3 cores) |
-| `make bench-NAME CORNER=tt` | one bench at one corner (NAME is tile, column_linearity, settle_column, settle_summing, pixel_gain, noise, stability, startup, drivers, offset, summing_gain, model or sequencer); add `GROUP=N` for the model's pattern group |
+| `make bench-NAME CORNER=tt` | one bench at one corner (NAME is tile, tile_modes, column_linearity, settle_column, settle_summing, pixel_gain, noise, stability, startup, drivers, offset, summing_gain, model or sequencer); add `GROUP=N` for the model's pattern group |
 | `make sweep` | runs the model bench's block decks at tt, the model over ten VTEST levels for every coefficient, and the fit; prints the table and writes its plot under build/sweep |
+| `make tile-modes-corners` | reads the Walsh set and the loaded patterns on the transistors at ss_cold and ff_hot, outside CI, and prints walsh_error and pattern_error |
+| `make model-walsh` | the model against the transistors in test mode on the Walsh set, pattern groups 0 to 3 at tt, outside CI |
+| `make model-loaded` | the same for one loaded pattern with three rows of weight +1 |
 | `make read-twice` | reads one image twice on the transistors at tt, with no EXPOSE between (about 15 minutes) |
 | `bash benches/sequencer.sh bench reset` | the sequencer's self-checking bench and its reset test in Icarus |
 | `bash flow/run.sh` | the sequencer through the kit's stock OpenROAD flow, with its router violations and worst slacks |
