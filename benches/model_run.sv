@@ -30,42 +30,9 @@ module model_run;
     #10;
   end
 
-  function automatic bit is_digit(input byte character);
-    return character >= "0" && character <= "9";
-  endfunction
-
-  // Accept [sign] digits [. digits] [e [sign] digits], as the model's parameter reader does
-  function automatic bit is_number(input string text);
-    int n, digits;
-    n = 0;
-    digits = 0;
-    if (n < text.len() && (text[n] == "+" || text[n] == "-")) n++;
-    while (n < text.len() && is_digit(text[n])) begin
-      n++;
-      digits++;
-    end
-    if (n < text.len() && text[n] == ".") n++;
-    while (n < text.len() && is_digit(text[n])) begin
-      n++;
-      digits++;
-    end
-    if (digits == 0) return 1'b0;
-    if (n < text.len() && (text[n] == "e" || text[n] == "E")) begin
-      n++;
-      if (n < text.len() && (text[n] == "+" || text[n] == "-")) n++;
-      digits = 0;
-      while (n < text.len() && is_digit(text[n])) begin
-        n++;
-        digits++;
-      end
-      if (digits == 0) return 1'b0;
-    end
-    return n == text.len();
-  endfunction
-
   // Read 16 light drops, in volts, from FILE
   task automatic read_light(input string path);
-    int    file, count, line_number, last;
+    int    file, count, line_number;
     string line;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model_run: cannot open light file %s", path);
@@ -74,14 +41,9 @@ module model_run;
     while ($fgets(line, file) != 0) begin
       line_number++;
 
-      // Drop the line end and trailing blanks
-      last = line.len() - 1;
-      while (last >= 0 && (line[last] == "\n" || line[last] == "\r" || line[last] == " ")) last--;
-      if (last < 0) continue;
-      line = line.substr(0, last);
-
-      if (line[0] == "#" || line[0] == "*") continue;
-      if (!is_number(line))
+      line = tile.trimmed(line);
+      if (line.len() == 0 || line[0] == "#" || line[0] == "*") continue;
+      if (!tile.is_number(line))
         $fatal(1, "model_run: %s:%0d: expected one number per line, read '%s'", path, line_number, line);
       if (count == 16) $fatal(1, "model_run: %s holds more than 16 values", path);
       light[count] = line.atoreal();
