@@ -344,6 +344,10 @@ are schematics with junction areas and estimated wire loads.
      - 0.86 mV at tt; 1.16, 0.62 mV at ss_cold and ff_hot, recorded
      - at most 8 mV
      - whole tile, extracted column stages
+   * - pattern_flag (project row, tile_modes bench)
+     - 0 at tt; 0, 0 at ss_cold and ff_hot, recorded
+     - 0
+     - whole tile, extracted column stages
    * - power (tile bench)
      - 1.31 mW at tt
      - at most 2.2 mW
@@ -490,7 +494,7 @@ of the tile bench, and on a loaded CI machine two more runs of that length would
      - 4
 
 FLAG read high through the flagged pattern and low at every other read (flag_errors = 0 at every
-corner). The largest outputs were LL at 545.9 mV below VREF and the eight-pixel pattern at 246.6 mV above
+corner, the pattern_flag row). The largest outputs were LL at 545.9 mV below VREF and the eight-pixel pattern at 246.6 mV above
 it, at tt. Each loaded pattern takes 4 us, because a START is accepted only in an idle slot and its
 conversion runs in the slot after.
 

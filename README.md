@@ -106,6 +106,7 @@ In `bash .ci/run` on a clean clone of commit 01bf445 with an empty HOME (14 min 
 | coefficient_error (whole tile, extracted column stages) | 0.85, 1.15, 0.50 mV | at most 8 mV |
 | walsh_error (Walsh set, whole tile) | 0.95 mV in CI; 1.26, 0.62 mV recorded by `make tile-modes-corners` | at most 8 mV |
 | pattern_error (six loaded patterns, whole tile) | 0.86 mV in CI; 1.16, 0.62 mV recorded | at most 8 mV |
+| pattern_flag (FLAG against the loaded patterns) | 0 in CI; 0, 0 recorded | 0 |
 | model_agreement (worst of four pattern groups) | 0.28, 0.32, 0.45 mV | at most 4 mV |
 | model in the Walsh set, test mode (recorded, `make model-walsh`) | 0.26 mV at tt | 4 mV |
 | column_linearity (drawn stage alone, column_amp.toml) | 0.0339, 0.0184, 0.0461 mV | at most 4 mV |
