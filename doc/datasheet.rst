@@ -312,9 +312,10 @@ In mode 1, W0,0 has sixteen and every other Walsh pattern eight. A loaded patter
 Results
 -------
 
-Every figure below comes from ``bash .ci/run`` on a clean clone of commit 01bf445 with an empty HOME,
+Every figure below comes from ``bash .ci/run`` on a clean clone of commit d416f67 with an empty HOME,
 in which ``signoff run signoff/fourhaar.toml`` and ``signoff run signoff/column_amp.toml`` both ended in
-SIGNOFF PASS (14 min 22 s on 8 cores, 94 min of CPU), unless a row names another run. Figures are given at tt, ss_cold and ff_hot in that order. The corners are tt (3.3 V,
+SIGNOFF PASS (14 min 3 s on 8 cores, 92 min of CPU), unless a row names another run. The same command on
+commit 01bf445, before the pattern_flag row, gave the same figures. Figures are given at tt, ss_cold and ff_hot in that order. The corners are tt (3.3 V,
 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 85 C, passives bcs), each with VDDD at
 1.2, 1.08 and 1.32 V. The source says what was simulated: the column stage is its extracted layout
 wherever a bench instantiates it, and the pixels, the summing stage, the bias network and the drivers

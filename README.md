@@ -99,7 +99,7 @@ The drawn-bench figures come from `signoff run signoff/column_amp.toml` on commi
 
 The datasheet, doc/datasheet.rst, has every row of the specification with its figure at each corner, its source (model, schematic or extracted layout) and its run, the test-mode timing and fit, the crossed corners and the plots.
 
-In `bash .ci/run` on a clean clone of commit 01bf445 with an empty HOME (14 min 22 s on 8 cores, 92 min of user CPU and 2 min of system CPU), `signoff run` ended in SIGNOFF PASS on signoff/column_amp.toml, with its layout fault caught, and in SIGNOFF PASS on signoff/fourhaar.toml, with all 23 rows met and all seven planted faults caught. signoff/pending lists only the two locked blocks that are not built yet (the drawn summing stage and the drawn analog block). Every figure of the rows that were there before is the one of the CI run of commit 6b4ee4f (33 min 17 s on a loaded machine), except model_agreement, which moved by 0.002 mV at most, and the flow's slacks.
+In `bash .ci/run` on a clean clone of commit d416f67 with an empty HOME (14 min 3 s on 8 cores, 90 min of user CPU and 2 min of system CPU), `signoff run` ended in SIGNOFF PASS on signoff/column_amp.toml, with its layout fault caught, and in SIGNOFF PASS on signoff/fourhaar.toml, with all 24 rows met and all seven planted faults caught. Its spec/values.csv is identical to that of the same command on commit 01bf445 (14 min 22 s), which had every row but pattern_flag. signoff/pending lists only the two locked blocks that are not built yet (the drawn summing stage and the drawn analog block). Every figure of the rows that were there before is the one of the CI run of commit 6b4ee4f (33 min 17 s on a loaded machine), except model_agreement, which moved by 0.002 mV at most, and the flow's slacks.
 
 | row | tt, ss_cold, ff_hot | limit |
 | --- | --- | --- |
