@@ -21,11 +21,10 @@ def base_levels():
     return VAPS - 0.02 - swings
 
 
-def build_table(errors=None, order=range(16)):
-    """Sixteen conversions; each pixel steps up by STEP at the start of B."""
-    errors = errors or {}
-    time = np.arange(0, 2.05e-6 + 2e-6 * len(order) + 1e-6, 5e-9)
-    names = ["v(phi1)", "v(valid)", "v(wout)", "v(vref)", "v(vaps)"]
+def empty_table(conversions, extra=()):
+    """Time axis, clock and references for CONVERSIONS slots, with flat pixel levels."""
+    time = np.arange(0, 2.05e-6 + 2e-6 * conversions + 1e-6, 5e-9)
+    names = ["v(phi1)", "v(valid)", "v(wout)", "v(vref)", "v(vaps)", *extra]
     names += [f"v(index{bit})" for bit in range(4)]
     table = {name: np.zeros_like(time) for name in names}
     table["time"] = time
@@ -36,6 +35,13 @@ def build_table(errors=None, order=range(16)):
     table["v(phi1)"] = np.where((time > 0.05e-6) & (phase < 0.44e-6), VDDD, 0.0)
     levels = base_levels()
     pixels = {(i, j): np.full_like(time, levels[i, j]) for i in range(4) for j in range(4)}
+    return time, table, levels, pixels
+
+
+def build_table(errors=None, order=range(16)):
+    """Sixteen conversions; each pixel steps up by STEP at the start of B."""
+    errors = errors or {}
+    time, table, levels, pixels = empty_table(len(order))
     for k, index in enumerate(order):
         start = 2.05e-6 + 2e-6 * k
         span = (time >= start) & (time < start + 2e-6)
@@ -185,18 +191,7 @@ def build_modes_table(errors=None, reads=None, flags=None, signs=None):
     SECOND_STEP between the C end and the VALID fall, so that every sampling instant counts."""
     errors, flags, signs = errors or {}, flags or {}, signs or {}
     reads = reads if reads is not None else tile_readout.mode_reads()
-    time = np.arange(0, 2.05e-6 + 2e-6 * len(reads) + 1e-6, 5e-9)
-    names = ["v(phi1)", "v(valid)", "v(wout)", "v(vref)", "v(vaps)", "v(flag)"]
-    names += [f"v(index{bit})" for bit in range(4)]
-    table = {name: np.zeros_like(time) for name in names}
-    table["time"] = time
-    table["v(vref)"][:] = VREF
-    table["v(vaps)"][:] = VAPS
-    table["v(wout)"][:] = VREF
-    phase = (time - 0.05e-6) % 1e-6
-    table["v(phi1)"] = np.where((time > 0.05e-6) & (phase < 0.44e-6), VDDD, 0.0)
-    levels = base_levels()
-    pixels = {(i, j): np.full_like(time, levels[i, j]) for i in range(4) for j in range(4)}
+    time, table, levels, pixels = empty_table(len(reads), ["v(flag)"])
     for k, (label, _, index, rows, columns, flag) in enumerate(reads):
         start = 2.05e-6 + 2e-6 * k
         span = (time >= start) & (time < start + 2e-6)
