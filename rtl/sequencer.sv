@@ -251,11 +251,11 @@ module sequencer (
         loaded_latched <= loaded_next;
         flag           <= mode == MODE_LOADED
                           && ((masks[15:12] & masks[11:8]) != '0 || (masks[7:4] & masks[3:0]) != '0);
-        all_latched   <= all && mode != MODE_LOADED;
-        coef_latched  <= mode == MODE_LOADED ? 4'd0 : coef;
-        test_latched  <= test;
-        gain1_latched <= gain1;
-        gain2_latched <= gain2;
+        all_latched    <= all && mode != MODE_LOADED;
+        coef_latched   <= mode == MODE_LOADED ? 4'd0 : coef;
+        test_latched   <= test;
+        gain1_latched  <= gain1;
+        gain2_latched  <= gain2;
       end
 
       // Queue a frame reset, which drops a readout in progress
