@@ -90,7 +90,9 @@ test:
 # Run every configuration in signoff/, and fail after all have run if any failed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The flow bench keeps one finished flow for all corners; start every signoff run without it
 signoff: built
+	@rm -rf build/flow
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -4,9 +4,11 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-# Give each corner of a signoff run its own folder, because signoff starts one run
-# for each corner at once
-work=build/flow/${SIGNOFF_CORNER:-local}
+# Run the flow once for every corner of a signoff run. signoff starts one run for each corner
+# at once, and the flow times its own slow and fast Liberty corners whatever SIGNOFF_CORNER is,
+# so the first run builds the macro under the lock and the others read its reports. A stamp of
+# the flow's inputs, written only after a finished flow, decides whether the reports are current.
+work=build/flow/shared
 cores=${NUM_CORES:-2}
 
 if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
@@ -14,22 +16,32 @@ if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
   exit 1
 fi
 
-# Start from an empty work folder
-rm -rf "$work"
-mkdir -p "$work"
+mkdir -p build/flow
+exec 9>build/flow/lock
+flock 9
+stamp="$(cat rtl/sequencer.sv flow/* | sha256sum | cut -c 1-16) $FLOW_HOME"
 echo "run.sh: rtl/sequencer.sv $(sha256sum rtl/sequencer.sv | cut -c 1-12), $cores cores" >&2
 
-# Run the flow through the final report. The flow's make lvs fails as installed, so it is not run.
-echo "run.sh: synthesis" >&2
-status=0
-make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$PWD/$work" \
-  NUM_CORES="$cores" finish 2>&1 \
-  | tee "$work/flow.log" \
-  | sed -un 's/^Running \S*, stage \(\S*\)$/run.sh: \1/p' >&2 || status=$?
-if [ "$status" -ne 0 ]; then
-  tail -n 20 "$work/flow.log" >&2
-  echo "run.sh: the flow failed with status $status, see $work/flow.log" >&2
-  exit 1
+if [ -f "$work/stamp" ] && [ "$(cat "$work/stamp")" = "$stamp" ]; then
+  echo "run.sh: reading the finished flow in $work (inputs $stamp)" >&2
+else
+  # Start from an empty work folder
+  rm -rf "$work"
+  mkdir -p "$work"
+
+  # Run the flow through the final report. The flow's make lvs fails as installed, so it is not run.
+  echo "run.sh: synthesis" >&2
+  status=0
+  make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$PWD/$work" \
+    NUM_CORES="$cores" finish 2>&1 \
+    | tee "$work/flow.log" \
+    | sed -un 's/^Running \S*, stage \(\S*\)$/run.sh: \1/p' >&2 || status=$?
+  if [ "$status" -ne 0 ]; then
+    tail -n 20 "$work/flow.log" >&2
+    echo "run.sh: the flow failed with status $status, see $work/flow.log" >&2
+    exit 1
+  fi
+  echo "$stamp" > "$work/stamp"
 fi
 
 # Read the router's last count and the slack at each corner
