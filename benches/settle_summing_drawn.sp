@@ -5,9 +5,9 @@
 .param c2_units=16
 .param tr=3n swing=0.8
 
-* Loosen the Newton and time-step tests and ground through 1 mohm as the summing deck does. With a
-* 20 ns step this moved error_mv by at most 17 uV against gear at reltol 1e-4 with a 5 ns step, at
-* every corner and C2 setting, for half the iterations or fewer.
+* Loosen the Newton and time-step tests, and ground through 1 mohm as the summing deck does. Keep the
+* 5 ns step cap: with 20 ns WOUT read 3 mV low 200 ns after the hold edge, though error_mv moved
+* by only 17 uV.
 .option trtol=20 abstol=1e-11 reltol=3e-4
 
 * Column stage in hold at each locked corner, picked by the corner's supply (3.0 V ss_cold, 3.3 V tt,
@@ -79,7 +79,7 @@ cload wout vss 1p
 set num_threads=1
 save v(vdd_s) v(csb0) v(wout)
 
-tran 20n 2.2u
+tran 5n 2.2u
 rusage all
 
 * Read WOUT 400 ns after the hold edge, the PHI2 rise of D 10 ns before CSB closes, and long after
