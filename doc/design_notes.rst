@@ -294,6 +294,8 @@ noise, tt       gminfactor 2                              4,638 iterations (35 s
 pixel_gain      reltol 3e-4, tran step 10 ns              93,861, 289,957 (30 samples)      56,848, 196,902                     sigma/mean +2.9e-5 (9.9e-4)
 offset          reltol 1e-3, gminfactor 2, tran 20 ns     20,431, 79,335 (30 samples)       7,522, 37,145                       0.1 uV on a sigma (no limit)
 summing deck    ground through 1 mohm, trtol 20           7,462, 52,551 (tt)                4,953, 21,407                       1 uV on any printed figure
+summing, drawn  trtol 20, abstol 10 pA, reltol 3e-4       946, 9,000 (ff_hot, C2 = 64)      575, 1,752                          0.001 mV (0.487)
+                ground through 1 mohm
 ==============  ========================================  ================================  ==================================  ===================================
 
 The drivers bench's accuracy rests on the delay cell's slow ramps. Trapezoidal integration at reltol 1e-3, chgtol 1e-13, ``xtrtol`` 20 and reltol 2e-3 each moved sr2_lead by 0.3 to 0.7 ns, and the trapezoidal rule also moved bank_tie_gap by 0.22 ns, so gear at reltol 1e-3 is the loosest setting that holds. A drivers timeline shifted 0.5 us earlier saved 27 of 8,572 time points, because the bursts at the clock edges set nearly all of them, so the bench keeps its 9.2 us. It now runs in about 1.5 minutes a corner, and the planted delay-cell fault, still aimed at sr2_lead on it, reads 1.831 ns at tt against its minimum of 5 ns (a patched copy of the tree). pixel_gain moved one sample's gain by 2.2e-4 at reltol 1e-3, so it takes 3e-4. settle_column, startup and column_linearity would each save under half a minute a corner and keep the reference.
@@ -317,6 +319,12 @@ Group 0 of the model bench read 1.29 mV off at tt, and groups 1 to 3 read 0.54 m
 Drawn column stage on its own bench
 -----------------------------------
 The drawn stage's linearity bench drives each plate through the pixel follower's output impedance. Three things were met on the way. Removing the OTA and transmission gate cells from column_amp.toml gave "SIGNOFF ERROR: the schematic of column_amp has no .subckt ota", because LVS reads those leaves from the other cells, so they stay listed as the stage's schematic leaves. A pixel whose photodiode is held by a DC source misses its reset's injection and leaves the plate 18 to 29 mV below the tile's dark level, so the dark levels come from the schematic-pixel bench, and the follower impedance, which moves by under 0.5% per 0.1 V, from a pixel run (``signoff sim records/pixel_drive.toml pixel_drive``). The offset depends on the plate's source impedance, because opening SR1 kicks the plate at the instant the script samples it: at tt it read -0.852 mV through 745 ohm, -0.362 mV through 84 kohm and -0.274 mV through 200 kohm, while the linearity read 0.0335, 0.0339 and 0.0325 mV. Offsets from this bench are therefore not compared with the schematic-pixel bench's.
+
+Drawn summing stage on its own bench
+------------------------------------
+The drawn summing stage's settling bench (benches/settle_summing_drawn.sp) drives each input through an equivalent of the column stage in hold, a resistance to the held level with a capacitance on the output. A 1 uA step into the output of the extracted column stage, held 0.8 V below VREF, settles as a single pole within 0.1% of the exponential at every point read, and gives 16.2 kohm and 1.28 pF at tt, 14.9 kohm and 1.36 pF at ss_cold and 18.2 kohm and 1.19 pF at ff_hot, with 30 fF of wire included (``signoff sim records/column_drive.toml column_drive``). In a scratch copy of that deck that switches a summing input (four units at VREF) onto the stage in C, the extracted stage and the equivalent both kicked by 99.7 mV at tt and stayed within 0.5 mV of each other while they recovered.
+
+The bench's setting was chosen on all six runs, as in the table above. With a 20 ns step cap error_mv moved by at most 17 uV, but WOUT read 3 mV low 200 ns after the hold edge and dipped below its final value at 300 ns, as on the chain's bench, so the bench keeps a 5 ns cap. Removing the schematic's estimated wire loads moved error_mv by at most 5 uV.
 
 Sequencer path lowercased
 -------------------------
