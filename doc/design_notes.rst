@@ -231,7 +231,7 @@ In the stock OpenROAD flow the clock tree builder balanced the latency of the PH
 
 Corners sharing a build folder
 ------------------------------
-``signoff sim`` starts a command bench once for each corner, all at the same time, even with ``no_corners``. The first flow script and the first sequencer script each worked in one shared folder, so two of the three flow runs failed and one sequencer vvp file was corrupted. Both scripts now work in a folder of their corner's name under build/.
+``signoff sim`` starts a command bench once for each corner, all at the same time, even with ``no_corners``. The first flow script and the first sequencer script each worked in one shared folder, so two of the three flow runs failed and one sequencer vvp file was corrupted. Both scripts now work in a folder of their corner's name under build/. The flow's result does not depend on the corner, and three flows at once took about a third of CI's CPU, so the flow script now runs one flow under a lock in build/flow/shared. The first corner's run builds the macro and stamps the folder with a hash of rtl/sequencer.sv and the flow's files, and the other runs read the same reports while the stamp matches. ``make signoff`` removes build/flow first, so every signoff run starts one fresh flow.
 
 Simulator settings of the long decks
 ------------------------------------
@@ -256,16 +256,16 @@ The LL B column gives the reference's read and each other setting's change from 
 
 Both long decks now set ``.option method=trap reltol=1e-4`` and ``xtrtol`` 20. Whole runs against the reference:
 
-====================  ========================  ========================  ==========================================
-deck and corner       reference iterations      chosen iterations         largest change of a figure
-====================  ========================  ========================  ==========================================
-tile, tt              154,277 (3,144 s)         79,244 (1,294 s)          coefficient error 0.003 mV
-tile, ss_cold         159,531 (3,242 s)         78,340 (1,285 s)          coefficient error 0.005 mV
-model, tt, group 0    93,452 (1,590 s)          49,684 (926 s)            B of index 1 by 0.111 mV
-model, tt, groups 1-3 92,365 to 93,506          49,228 to 49,350          0.0067 mV
-model, ss_cold, 0     96,604 (1,652 s)          49,129 (930 s)            B of index 1 by 0.143 mV
-model, ss_cold, 1-3   95,450 to 95,853          49,011 to 49,126          0.0223 mV
-====================  ========================  ========================  ==========================================
+=====================  ========================  ========================  ==========================================
+deck and corner        reference iterations      chosen iterations         largest change of a figure
+=====================  ========================  ========================  ==========================================
+tile, tt               154,277 (3,144 s)         79,244 (1,294 s)          coefficient error 0.003 mV
+tile, ss_cold          159,531 (3,242 s)         78,340 (1,285 s)          coefficient error 0.005 mV
+model, tt, group 0     93,452 (1,590 s)          49,684 (926 s)            B of index 1 by 0.111 mV
+model, tt, groups 1-3  92,365 to 93,506          49,228 to 49,350          0.0067 mV
+model, ss_cold, 0      96,604 (1,652 s)          49,129 (930 s)            B of index 1 by 0.143 mV
+model, ss_cold, 1-3    95,450 to 95,853          49,011 to 49,126          0.0223 mV
+=====================  ========================  ========================  ==========================================
 
 Conversion B of index 1, read second in group 0, moved by more than the 0.1 mV that a read was allowed to move (0.111 mV at tt and 0.143 mV at ss_cold). The first two patterns of group 0 at tt were run again at reltol 3e-5 (gear, 75,400 iterations): that read lies 0.020 mV from the reference and 0.132 mV from the chosen setting, so for this read the chosen setting is the less exact one, where for conversion B of LL it is the more exact one (0.001 against 0.060 mV). Read first, index 1 agreed within 0.033 mV at every setting. The chosen setting stays, because the model's figure (error_mv) moved by 0.03 and 0.08 mV against a tenth of its margin of about 0.26 mV, and the next looser choice (``xtrtol`` 10) takes 0.68 of the reference's iterations. It stands as a known miss of the 0.1 mV rule on that one read.
 
