@@ -11,7 +11,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
 
 # Build what the configurations and netlists read from build/. A drawn block or leaf that a
 # configuration names is built before any bench runs, and one with no source stops make.
@@ -101,7 +101,7 @@ check: netlists rtl layout built test signoff pending
 clean:
 	rm -rf build
 
-# Column stage layout, drawn by a Magic script and written as GDS with the kit's cifoutput
+# Stage layouts and the OTA cell, drawn by Magic scripts and written as GDS with the kit's cifoutput
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
@@ -110,12 +110,15 @@ PYTHON_EXE ?= python3
 layout: $(LAYOUTS)
 
 # Magic exits 0 even when the script stops early, so the GDS is removed first and checked after
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "magic wrote no $@"; exit 1; }
 	@grep '^$*:' $(@D)/$*.log
+
+# Every stage places the OTA cell, which it reads from build/layout
+$(filter-out build/layout/ota.gds,$(LAYOUTS)): build/layout/ota.gds
 
 layout-png: build/layout/column_amp.gds
 	$(PYTHON_EXE) tools/layout_png.py $< doc/column_amp_layout.png
