@@ -5,12 +5,12 @@
 
 * Build each column stage from its schematic parts, because the noise terms are found by device
 * name and the extracted column_amp renumbers its devices. The drawn stage's extracted wiring to
-* AC ground is added on the column line (78 fF) and the output (243 fF), from signoff extract.
+* vss and vdd is added on the column line (78 fF) and the output (242 fF), from signoff extract.
 .subckt column_stage pix0 pix1 pix2 pix3 out vref ib sr1 g1 tie vdd vss
 xota vref coln out ib vdd vss ota
 xnet pix0 pix1 pix2 pix3 coln out sr1 g1 tie vdd vss column_network
 cx_coln coln vss 78f
-cx_out out vss 243f
+cx_out out vss 242f
 .ends column_stage
 
 * Step gmin down by 2 at most, because the default of 10 took up to 1.8 times the iterations
