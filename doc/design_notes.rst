@@ -343,3 +343,9 @@ The tile_modes deck first took the tile bench's setting, the trapezoidal rule at
 Loaded pattern cadence
 ----------------------
 The plan counted about 3 us for each loaded pattern read with its own START. A START is accepted only once the tile is idle, in phase B of the first idle slot, and its conversion runs in the slot after, so one loaded pattern takes 4 us, twice a conversion. The modes deck raises START every 4 us and keeps SCK still while START is high. A sensor that reads many random patterns for compressive sampling therefore reads at half the rate of ALL in modes 0 and 1.
+
+OTA cell placed by the stages
+-----------------------------
+The OTA is drawn once by layout/ota.tcl and placed by each stage. The first column stage script that read the cell from build/layout wrote every cell in memory after moving into that folder, so Magic failed on the cells it had read through the search path ("Cannot open file build/layout/cap_cmim_C32NGX.mag for writing") and rewrote the OTA cell's own files, which a second stage built in parallel may be reading. A stage now writes only the cells that it drew itself. Magic's ``findlabel`` needs a layout window and fails in batch mode ("Put the box in a window first"), so the stage reads the cell's ring boxes from the cell's properties and places the column line the fixed distance (``line_gap``) outside them.
+
+The offset and pixel gain rows are mismatch runs with fixed seeds, and their draws follow the device order of the extracted netlist, which follows where the devices are drawn. The cell therefore keeps every OTA device at the position the stage had drawn it, with the cell's origin at the stage's origin, and the extracted device list is unchanged. The offset sigma moved by 0.00004 mV at tt and the pixel gain sigma by 0.0034% (``signoff sim offset`` and ``signoff sim pixel_gain`` before and after). Note that settle_column's ``swing_v`` samples VAPS at the row line's edge, where the time steps fall differently after any change of the extracted netlist. It moved by 0.12 mV with the cell placed, and by 0.11 mV in a trial layout whose extraction differed by 0.08 fF at most, while the stage's output (``amp_early``, ``amp_final``) moved by 1.4 uV at most. Compare the output instead.
