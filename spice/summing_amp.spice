@@ -120,23 +120,6 @@ xtie bank out tie vdd vss transmission_gate
 * SR2 across C2
 xsr2 sumn out sr2 vdd vss transmission_gate
 
-* Estimated wire loads
-* Each Vamp line runs to its switch: 0.03 fF coupling to the summing node
-cw_amp0 amp0 sumn 0.03f
-cw_amp1 amp1 sumn 0.03f
-cw_amp2 amp2 sumn 0.03f
-cw_amp3 amp3 sumn 0.03f
-* Bottom plates of the input capacitors to substrate, 20 fF per column
-cw_plate0 plate0 vss 20f
-cw_plate1 plate1 vss 20f
-cw_plate2 plate2 vss 20f
-cw_plate3 plate3 vss 20f
-* Summing node to substrate
-cw_sumn sumn vss 8f
-* Switched bank top plates to substrate
-cw_bank bank vss 10f
-* Output line with bottom plates of the C2 bank to substrate
-cw_out out vss 80f
 .ends summing_network
 
 * Summing stage: OTA with its feedback network
