@@ -120,8 +120,9 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 # Every stage places the OTA cell, which it reads from build/layout
 $(filter-out build/layout/ota.gds,$(LAYOUTS)): build/layout/ota.gds
 
-layout-png: build/layout/column_amp.gds
-	$(PYTHON_EXE) tools/layout_png.py $< doc/column_amp_layout.png
+layout-png: build/layout/column_amp.gds build/layout/summing_amp.gds
+	$(PYTHON_EXE) tools/layout_png.py build/layout/column_amp.gds doc/column_amp_layout.png
+	$(PYTHON_EXE) tools/layout_png.py build/layout/summing_amp.gds doc/summing_amp_layout.png
 
 # Sequencer for d_cosim (Icarus)
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
