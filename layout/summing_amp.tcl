@@ -38,11 +38,12 @@ foreach j {0 1 2 3} {
 # summing node runs its gate line this far (um) along its strap, as in the column stage.
 set gate_trim 0.45
 
-# Give the plate and amp lines the tracks that the OTA uses only inside its cell. The
-# plate tracks run on to their trunks in the array, so the plate whose trunk lies farthest
-# east takes the lowest track and no trunk crosses another plate's track. Each amp line
-# and each enable spans one slot only, so they share a track.
-foreach {net shared} {vref inp plate3 tail plate2 vbp plate1 vbpc plate0 vbnc} {
+# Give the plate, amp and vref lines the tracks that the OTA uses only inside its cell.
+# The plate tracks run on to their trunks in the array, so the plate whose trunk lies
+# farthest east takes the lowest track and no trunk crosses another plate's track. Each
+# amp line and each enable spans one slot only, so they share a track. Vref leaves the
+# OTA's inp track just past the cell, because beside out it would load out by about 20 fF.
+foreach {net shared} {plate3 tail plate2 vbp plate1 vbpc plate0 vbnc vref rp} {
     set track_y($net) $track_y($shared)
 }
 foreach j {0 1 2 3} {
@@ -146,8 +147,16 @@ set x [expr {$x + 1.5}]
 via {3 4} $x $track_y(vss)
 add_pin vss $x
 
-# Continue the OTA's port tracks from its east side, ib just far enough for its label
-foreach net {vref out out_p vdd vss ib} {
+# Lift vref from the OTA's inp track to its own
+set x [expr {$edge + 1.5}]
+hwire m3 $track_y(inp) [expr {$edge - 0.2}] [expr {$x + 0.2}]
+via 2 $x $track_y(inp)
+vwire m2 $x $track_y(inp) $track_y(vref)
+via 2 $x $track_y(vref)
+add_pin vref $x
+
+# Continue the OTA's other port tracks from its east side, ib just far enough for its label
+foreach net {out out_p vdd vss ib} {
     add_pin $net $edge
 }
 add_pin ib [expr {$edge + 1.0}]
@@ -156,7 +165,7 @@ draw_tracks
 # Label the ports at their tracks' west ends
 foreach net {amp0 amp1 amp2 amp3 out vref ib sr2 csa0 csa1 csa2 csa3 csb0 csb1 csb2 csb3 g2 tie vdd vss} {
     set x [expr {$net in {out vref ib vdd vss} ? $edge + 0.6 : [lindex $span($net) 0]}]
-    set y $track_y($net)
+    set y $track_y([expr {$net eq "vref" ? "inp" : $net}])
     pin m3 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}] $net
 }
 
