@@ -81,6 +81,10 @@ Noise terms on the drawn column stage
 -------------------------------------
 Once column_amp carried its layout, the noise bench's post script failed at ff_hot ("the closed switch ... xsr1 adds no noise"), because it finds each noise term by device name and the extracted netlist renumbers the devices. The noise row is a schematic figure, so the bench now builds each column stage from its schematic OTA and column network, with the drawn stage's extracted wiring to AC ground added on the column line (78 fF) and the output (243 fF). The stability bench does the same. The LL noise at ff_hot is 337.35 uV with these loads (``signoff sim noise --corner ff_hot``), against 326.73 uV with no column wiring at all.
 
+Vref beside the summing stage's output
+--------------------------------------
+The summing stage continues the OTA cell's channel tracks east. At first vref stayed on the OTA's inp track as far as the CSB switches, beside the out track for about 140 um, and the extraction gave 20.5 fF from out to vref (``signoff extract signoff/summing_amp.toml summing_amp`` on commit da60c87). That loads the output and, in the tile, kicks the shared reference at every output step. Vref now leaves the inp track 1.5 um past the cell's east side and runs on its own track above the plate and amp tracks, and the coupling is 6.2 fF (commit 7c4b9be).
+
 Tile run time
 -------------
 The tile deck took 39 min 34 s of CPU at tt with the drawn column stage (``signoff sim tile --corner tt`` on commit aba2bf6), against 16 min 16 s for the schematic tile of commit e452f07 in an earlier measurement. To split the cause, the first 8 us of the tile deck were run side by side on the same machine: 396 s for commit e452f07, 433 s for the current schematic and 458 s with the drawn column stage, with nearly the same number of time points (6669 to 6722). The bank ties and gain drivers cost about 9% and the extraction about 6%, and the rest is the machine, which ran about twice as slow as in the earlier measurement. The tile's ``minutes`` is 120, three times its time alone here. The readout at tt read every coefficient within 0.85 mV (0.39 mV before), and its largest errors are in detail coefficients near zero, each 0.2 to 0.8 mV below the equation.
