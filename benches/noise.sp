@@ -4,7 +4,7 @@
 .include $ROOT/spice/summing_amp.spice
 
 * Build each column stage from its schematic parts, because the noise terms are found by device
-* name and the extracted column_amp renumbers its devices. The drawn stage's extracted wiring to
+* name and the extracted stages renumber their devices. The drawn column stage's extracted wiring to
 * vss and vdd is added on the column line (78 fF) and the output (242 fF), from signoff extract.
 .subckt column_stage pix0 pix1 pix2 pix3 out vref ib sr1 g1 tie vdd vss
 xota vref coln out ib vdd vss ota
@@ -12,6 +12,17 @@ xnet pix0 pix1 pix2 pix3 coln out sr1 g1 tie vdd vss column_network
 cx_coln coln vss 78f
 cx_out out vss 242f
 .ends column_stage
+
+* Build the summing stage from its schematic parts as well, with the drawn stage's extracted wiring
+* to vss, vdd, vref and the bias line on the summing node (201 fF) and the output (608 fF), from
+* signoff extract of summing_amp
+.subckt summing_stage amp0 amp1 amp2 amp3 out vref ib sr2 csa0 csa1 csa2 csa3 csb0 csb1 csb2 csb3 g2 tie vdd vss
+xota vref sumn out ib vdd vss ota
+xnet amp0 amp1 amp2 amp3 sumn out vref sr2 csa0 csa1 csa2 csa3 csb0 csb1 csb2 csb3 g2 tie vdd vss
++ summing_network
+cx_sumn sumn vss 201f
+cx_out out vss 608f
+.ends summing_stage
 
 * Step gmin down by 2 at most, because the default of 10 took up to 1.8 times the iterations
 .option gminfactor=2
@@ -185,7 +196,7 @@ rcsb2 csb_s csb2 1k
 rcsa3 csa_s csa3 1k
 rcsb3 csb_s csb3 1k
 xsumming amp0 amp1 amp2 amp3 wout vref ib4 sr2 csa0 csa1 csa2 csa3 csb0 csb1 csb2 csb3 g2 tie2 vdd vss
-+ summing_amp
++ summing_stage
 cload wout vss 1p
 
 * Operating-point holders

@@ -18,13 +18,13 @@
 .param rcolumn={vdd < 3.15 ? 14894 : vdd > 3.45 ? 18244 : 16232}
 .param ccolumn={vdd < 3.15 ? 1.3645p : vdd > 3.45 ? 1.1903p : 1.277p}
 
-* Supplies, VREF through its source resistance, and the bias current
+* Supplies, VREF through its source resistance, and the 20 uA that the bias network's ib4 mirror gives
 rvss vss 0 1m
 vvdd vdd_s vss {vdd}
 rvdd vdd_s vdd 0.2
 vvref vref_s vss 1.6
 rvref vref_s vref 50
-iib vdd ib 10u
+iib vdd ib 20u
 
 * Decoupling of VREF
 xdref0 vref vss cap_cmim w=5.72u l=5.72u mm_ok=1

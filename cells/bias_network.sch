@@ -149,19 +149,19 @@ C {lab_pin.sym} 1760 -480 2 0 {name=l52 lab=ibias}
 C {lab_pin.sym} 1800 -450 0 0 {name=l53 lab=ib3}
 C {lab_pin.sym} 1800 -480 0 0 {name=l54 lab=vdd}
 T {copy of MRC: holds MO3 at the Vds of MR} 1850 -500 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -600 0 0 {name=MO4 l=2u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -600 0 0 {name=MO4 l=2u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=2.28p ps=25.36u pd=12.76u}
+as=6.36p ad=4.56p ps=38.12u pd=25.52u}
 C {lab_pin.sym} 2220 -630 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 2180 -600 2 0 {name=l56 lab=gate}
 C {lab_pin.sym} 2220 -570 0 0 {name=l57 lab=src4}
 C {lab_pin.sym} 2220 -600 0 0 {name=l58 lab=vdd}
-T {copy of MR: 10 uA for ib4} 2270 -620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -480 0 0 {name=MOC4 l=1u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+T {two copies of MR: 20 uA for ib4, the summing OTA, whose drawn output carries 0.6 pF of wiring} 2270 -620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -480 0 0 {name=MOC4 l=1u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.36p ad=4.56p ps=38.12u pd=25.52u}
+as=10.92p ad=9.12p ps=63.64u pd=51.04u}
 C {lab_pin.sym} 2220 -510 0 0 {name=l59 lab=src4}
 C {lab_pin.sym} 2180 -480 2 0 {name=l60 lab=ibias}
 C {lab_pin.sym} 2220 -450 0 0 {name=l61 lab=ib4}
 C {lab_pin.sym} 2220 -480 0 0 {name=l62 lab=vdd}
-T {copy of MRC: holds MO4 at the Vds of MR} 2270 -500 0 0 0.15 0.15 {}
+T {two copies of MRC: hold MO4 at the Vds of MR} 2270 -500 0 0 0.15 0.15 {}

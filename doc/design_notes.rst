@@ -330,6 +330,10 @@ The drawn summing stage's settling bench (benches/settle_summing_drawn.sp) drive
 
 The bench's setting was chosen on all six runs, as in the table above. With a 20 ns step cap error_mv moved by at most 17 uV, but WOUT read 3 mV low 200 ns after the hold edge and dipped below its final value at 300 ns, as on the chain's bench, so the bench keeps a 5 ns cap. Removing the schematic's estimated wire loads moved error_mv by at most 5 uV.
 
+Summing stage settling after extraction
+---------------------------------------
+The drawn summing stage missed settling_summing on its own bench at C2 = 16 units: 0.537 mV at tt, 0.505 mV at ss_cold and 0.724 mV at ff_hot against 0.5 mV (``signoff run signoff/summing_amp.toml`` on the first merged layout), where the schematic had read 0.006 to 0.009 mV. The extraction puts 608 fF of wiring from the output to AC ground, against the 80 fF that the schematic had estimated. Most of it is the bottom plates of the 64 C2 units, each close to the vss mesh around it. The output then carries about 2.4 pF with the 1 pF load and the compensation units, and the OTA on its 10 uA bias slewed for over 100 ns and settled with a time constant near 45 ns (WOUT read 45 mV from its final value 200 ns after the hold edge at tt). In scratch runs of the same bench, taking 0.3 pF off the output left 0.228 mV at tt, a bias of 15 uA left 0.030 to 0.051 mV, and 20 uA left 0.004 to 0.007 mV at all three corners. The bias network's ib4 mirror is therefore doubled (two copies of MR and MRC, 20 uA), and the summing OTA runs at twice the column OTAs' current. The tile's power rose from 1.314 to 1.552 mW at tt (tile bench). The column OTAs keep 10 uA.
+
 Sequencer path lowercased
 -------------------------
 A CI run in a clone under a temporary folder with capitals in its name (``mktemp -d``) stalled in the model bench. ngspice lowercases the strings of a .model card, so the sequencer path that the bench wrote into its copy of spice/control.spice named no file ("Unable to open input file"). d_cosim then started with no sequencer ("mismatched XSPICE/co-simulator input counts: 13/0"), and ngspice waited on it for 37 minutes with 3 s of CPU until the run was stopped. Decks that signoff writes link the sequencer into the run folder under a lowercase name, which is why the tile bench ran. The model bench now does the same: its copies of the upper levels point the co-simulation at ./sequencer.vvp, a link in the run folder. Earlier CI runs passed only because their clone paths were lowercase.

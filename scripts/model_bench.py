@@ -373,7 +373,7 @@ def bench(folder, group, mode=patterns.HAAR_MODE, word=None):
     sck, sdi = shift_waveforms(word) if word is not None else ("0 0", "0 0")
     write_deck(folder, "tile_test", "tile_test.sp", params,
                {"T_DARK": f"{T_DARK:.6g}", "T_END": f"{end:.6g}", "SCK": sck, "SDI": sdi},
-               levels=["tile", "summing_amp", "control"])
+               levels=["tile", "control"])
     tile = run_spice(folder, "tile_test")
     (vaps_set,) = need(tile, ["vaps_v"], "the tile run")
     table = load_table(os.path.join(folder, "tile_test.dat"))

@@ -1,7 +1,5 @@
 * summing stage characterisation
 
-.include $ROOT/spice/summing_amp.spice
-
 * Four conversions of 2 us with every column +1: the column outputs at VREF and then 0.3 V below
 * it at C2 = 16 units, and the same at C2 = 64 units
 .param period=1u t_first=1u swing=-0.3
