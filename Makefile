@@ -90,9 +90,10 @@ test:
 # Run every configuration in signoff/, and fail after all have run if any failed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The flow bench keeps one finished flow for all corners; start every signoff run without it
+# The flow bench keeps one finished flow for all corners, and the model bench one set of block runs
+# for all pattern groups of a corner; start every signoff run without them
 signoff: built
-	@rm -rf build/flow
+	@rm -rf build/flow build/model_blocks
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

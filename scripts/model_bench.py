@@ -1,9 +1,13 @@
 """Real-number model against the transistor tile in test mode."""
 
 import argparse
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -334,6 +338,59 @@ def characterise(folder, vaps_set):
     return model_parameters(pixel, column, summing, ota)
 
 
+BLOCK_DECKS = ("pixel", "column", "summing", "ota")
+BLOCK_STORE = os.path.join(ROOT, "build", "model_blocks")
+
+
+def characterisation_key(vaps_set):
+    """A hash of all that the block runs depend on: corner header, cells, decks, levels and this script.
+
+    The header's title and pattern group differ between the groups of a corner, and no block deck
+    reads them, so they are left out.
+    """
+    digest = hashlib.sha256()
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        lines = handle.read().splitlines()[1:]
+    digest.update("\n".join(line for line in lines if "pattern_group" not in line).encode())
+    paths = [os.environ["SIGNOFF_NETLIST"], os.path.abspath(__file__)]
+    paths += [os.path.join(ROOT, "benches", "model", f"{name}.sp") for name in BLOCK_DECKS]
+    for path in paths:
+        with open(path, "rb") as handle:
+            digest.update(handle.read())
+    digest.update(repr((vaps_set, RESET_LEVELS, VTEST)).encode())
+    return digest.hexdigest()
+
+
+def shared_parameters(folder, vaps_set):
+    """Characterise the blocks once for all pattern groups of a corner.
+
+    signoff starts the four groups of a corner at once, and their block runs would be the same.
+    The first group to take the lock runs them and stores the parameters and logs under
+    build/model_blocks, keyed by characterisation_key, and the others read them. Parameters
+    are written only after a run that succeeded, so a failed run fails every group in turn.
+    """
+    key = characterisation_key(vaps_set)
+    store = os.path.join(BLOCK_STORE, key[:24])
+    os.makedirs(store, exist_ok=True)
+    stored = os.path.join(store, "parameters.json")
+    with open(os.path.join(store, "lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.exists(stored):
+            log(f"block runs of this corner read from {store}")
+            for name in BLOCK_DECKS:
+                shutil.copy(os.path.join(store, f"{name}.log"), os.path.join(folder, f"{name}.log"))
+            with open(stored) as handle:
+                return json.load(handle)
+        parameters = characterise(folder, vaps_set)
+        for name in BLOCK_DECKS:
+            shutil.copy(os.path.join(folder, f"{name}.log"), os.path.join(store, f"{name}.log"))
+        with open(stored + ".part", "w") as handle:
+            json.dump(parameters, handle)
+        os.replace(stored + ".part", stored)
+        log(f"block runs of this corner stored in {store}")
+        return parameters
+
+
 def shift_waveforms(word):
     """PWL points of SCK and SDI that shift WORD in, bit 15 first.
 
@@ -381,8 +438,8 @@ def bench(folder, group, mode=patterns.HAAR_MODE, word=None):
     transistor = pair_up(transistor_reads(table), indices)
     vaps_node = float(np.mean(table["v(vaps)"][table["time"] > T_DARK]))
 
-    # Characterise the blocks at this corner, with the VAPS that the tile run set
-    parameters = characterise(folder, vaps_set)
+    # Characterise the blocks at this corner, with the VAPS that the tile run set, once for all groups
+    parameters = shared_parameters(folder, vaps_set)
 
     # Run the model on the same patterns and compare
     levels = {"vref": 1.6, "vaps": vaps_node, "vrst": VRST, "vtest": VTEST}

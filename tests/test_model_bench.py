@@ -350,3 +350,71 @@ def test_main_refuses_a_garbled_pattern_word(tmp_path, text):
     with pytest.raises(SystemExit) as stopped:
         model_bench.main(["--mode", "2", "--pattern", text, "--folder", str(tmp_path)])
     assert stopped.value.code == 2
+
+
+def write_corner(folder, group, temp=27):
+    """A header and a netlist as signoff writes them for one pattern group of a corner."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* tt pattern_group={group}\n.temp {temp}\n.param vdd=3.3\n.param pattern_group={group}\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("* The cells of bench model\n.subckt ota inp inn out ib vdd vss\n.ends\n")
+    return header, netlist
+
+
+def use_corner(monkeypatch, header, netlist):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+
+def test_characterisation_key_ignores_only_the_pattern_group(tmp_path, monkeypatch):
+    print("keying the block runs on the corner, the cells and VAPS, not on the pattern group")
+    use_corner(monkeypatch, *write_corner(tmp_path / "g0", 0))
+    first = model_bench.characterisation_key(1.4817)
+    use_corner(monkeypatch, *write_corner(tmp_path / "g3", 3))
+    assert model_bench.characterisation_key(1.4817) == first
+    assert model_bench.characterisation_key(1.4818) != first
+    use_corner(monkeypatch, *write_corner(tmp_path / "hot", 0, temp=85))
+    assert model_bench.characterisation_key(1.4817) != first
+
+
+def test_shared_parameters_run_the_blocks_once(tmp_path, monkeypatch):
+    print("running the block decks for the first group of a corner and reading them for the next")
+    monkeypatch.setattr(model_bench, "BLOCK_STORE", str(tmp_path / "store"))
+    calls = []
+
+    def characterise(folder, vaps_set):
+        calls.append(folder)
+        for name in model_bench.BLOCK_DECKS:
+            (tmp_path / folder / f"{name}.log").write_text(f"{name} run\n")
+        return {"a0_column": 6818.25, "reset_points": 8, "gain_column_4": -0.2498360123456789}
+
+    monkeypatch.setattr(model_bench, "characterise", characterise)
+    folders = []
+    for group in (0, 1):
+        folder = tmp_path / f"group{group}"
+        use_corner(monkeypatch, *write_corner(folder, group))
+        folders.append(model_bench.shared_parameters(str(folder), 1.4817))
+    assert len(calls) == 1
+    assert folders[0] == folders[1]
+    assert list(folders[1]) == ["a0_column", "reset_points", "gain_column_4"]
+    assert folders[1]["gain_column_4"] == -0.2498360123456789
+    assert (tmp_path / "group1" / "pixel.log").read_text() == "pixel run\n"
+
+
+def test_failed_block_runs_are_not_shared(tmp_path, monkeypatch):
+    print("running the blocks again in the next group when the first group's runs failed")
+    monkeypatch.setattr(model_bench, "BLOCK_STORE", str(tmp_path / "store"))
+    calls = []
+
+    def characterise(folder, vaps_set):
+        calls.append(folder)
+        raise model_bench.BenchError("ngspice stopped on pixel with exit code 1")
+
+    monkeypatch.setattr(model_bench, "characterise", characterise)
+    for group in (0, 1):
+        folder = tmp_path / f"group{group}"
+        use_corner(monkeypatch, *write_corner(folder, group))
+        with pytest.raises(model_bench.BenchError, match="ngspice stopped"):
+            model_bench.shared_parameters(str(folder), 1.4817)
+    assert len(calls) == 2
