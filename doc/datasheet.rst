@@ -312,14 +312,14 @@ In mode 1, W0,0 has sixteen and every other Walsh pattern eight. A loaded patter
 Results
 -------
 
-Every figure below comes from ``bash .ci/run`` on a clean clone of commit d416f67 with an empty HOME,
-in which ``signoff run signoff/fourhaar.toml`` and ``signoff run signoff/column_amp.toml`` both ended in
-SIGNOFF PASS (14 min 3 s on 8 cores, 92 min of CPU), unless a row names another run. The same command on
-commit 01bf445, before the pattern_flag row, gave the same figures. Figures are given at tt, ss_cold and ff_hot in that order. The corners are tt (3.3 V,
-27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 85 C, passives bcs), each with VDDD at
-1.2, 1.08 and 1.32 V. The source says what was simulated: the column stage is its extracted layout
-wherever a bench instantiates it, and the pixels, the summing stage, the bias network and the drivers
-are schematics with junction areas and estimated wire loads.
+Every figure below comes from ``bash .ci/run`` on a clean clone of commit CIRUN with an empty HOME,
+in which ``signoff run`` ended in SIGNOFF PASS on signoff/fourhaar.toml, signoff/column_amp.toml and
+signoff/summing_amp.toml (CITIME on 8 cores), unless a row names another run. Figures are given at tt,
+ss_cold and ff_hot in that order. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs)
+and ff_hot (3.6 V, 85 C, passives bcs), each with VDDD at 1.2, 1.08 and 1.32 V. The source says what was
+simulated: the column and summing stages are their extracted layouts wherever a bench instantiates
+them, and the pixels, the bias network and the drivers are schematics with junction areas and estimated
+wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -330,77 +330,81 @@ are schematics with junction areas and estimated wire loads.
      - limit
      - source
    * - readout_tt (tile bench)
-     - 0.85 mV
+     - 0.98 mV
      - at most 8 mV
-     - whole tile, extracted column stages
+     - whole tile, extracted stages
    * - coefficient_error (tile bench)
-     - 0.85, 1.15, 0.50 mV
+     - 0.98, 1.27, 0.65 mV
      - at most 8 mV
-     - whole tile, extracted column stages
+     - whole tile, extracted stages
    * - walsh_error (project row, tile_modes bench)
-     - 0.95 mV at tt; 1.26, 0.62 mV at ss_cold and ff_hot, recorded
+     - 1.10 mV at tt; 1.26, 0.62 mV at ss_cold and ff_hot, recorded with the schematic summing stage
      - at most 8 mV
-     - whole tile, extracted column stages
+     - whole tile, extracted stages
    * - pattern_error (project row, tile_modes bench)
-     - 0.86 mV at tt; 1.16, 0.62 mV at ss_cold and ff_hot, recorded
+     - 0.99 mV at tt; 1.16, 0.62 mV at ss_cold and ff_hot, recorded with the schematic summing stage
      - at most 8 mV
-     - whole tile, extracted column stages
+     - whole tile, extracted stages
    * - pattern_flag (project row, tile_modes bench)
      - 0 at tt; 0, 0 at ss_cold and ff_hot, recorded
      - 0
-     - whole tile, extracted column stages
+     - whole tile, extracted stages
    * - power (tile bench)
-     - 1.31 mW at tt
+     - 1.55 mW at tt
      - at most 2.2 mW
-     - whole tile, extracted column stages
+     - whole tile, extracted stages
    * - column_linearity (fourhaar.toml)
-     - 0.0273, 0.0162, 0.0455 mV
+     - 0.0266, 0.0142, 0.0556 mV
      - at most 4 mV
      - extracted column stage, schematic pixels
    * - column_linearity_stretch (stretch row, gates nothing)
-     - 0.0273, 0.0162, 0.0455 mV
+     - 0.0266, 0.0142, 0.0556 mV
      - at most 2 mV
      - extracted column stage, schematic pixels
    * - column_linearity (column_amp.toml)
-     - 0.0339, 0.0184, 0.0461 mV
+     - 0.0311, 0.0165, 0.0455 mV
      - at most 4 mV
-     - extracted column stage alone, plates through the follower's impedance (commit b6aa2dd)
+     - extracted column stage alone, plates through the follower's impedance
    * - settling_column (C1 = 4, 16 units)
-     - 0 and 0, 0.0028 and 0.001, 0.0121 and 0.004 mV
+     - 0.0011 and 0, 0.0019 and 0, 0.0131 and 0.004 mV
      - at most 0.5 mV
      - extracted column stage
    * - settling_summing (C2 = 16, 64 units)
-     - 0.0102 and 0.001, 0.0115 and 0.001, 0.0164 and 0.002 mV
+     - 0.0042 and 0.001, 0.0036 and 0, 0.0081 and 0.002 mV
      - at most 0.5 mV
-     - schematic
+     - extracted stages, schematic pixels
+   * - settling_summing (summing_amp.toml, C2 = 16, 64 units)
+     - 0.0041 and 0, 0.0039 and 0.001, 0.0066 and 0.001 mV
+     - at most 0.5 mV
+     - extracted summing stage alone, inputs through the held column stage's equivalent
    * - pixel_gain_sigma
-     - 0.204 % at tt, 30 mismatch samples
+     - 0.199 % at tt, 30 mismatch samples
      - at most 0.3 %
      - extracted column stage
    * - noise (estimate from .noise plus sampled kT/C)
-     - 291, 260, 337 uV rms
+     - 293, 261, 340 uV rms
      - at most 800 uV
-     - schematic, extracted wiring of the column stage as loads
+     - schematic, extracted wiring of both stages as loads
    * - noise_stretch (stretch row, gates nothing)
-     - 291, 260, 337 uV rms
+     - 293, 261, 340 uV rms
      - at most 400 uV
-     - schematic, extracted wiring of the column stage as loads
+     - schematic, extracted wiring of both stages as loads
    * - stability_column
      - 72.2, 69.1, 73.6 degrees
      - at least 60
-     - schematic, extracted wiring of the column stage as loads
+     - schematic, extracted wiring of both stages as loads
    * - stability_summing
-     - 76.9, 76.3, 77.7 degrees
+     - 73.7, 73.7, 74.3 degrees
      - at least 60
-     - schematic
+     - schematic, extracted wiring of both stages as loads
    * - startup
      - 0, 0, 0 %
      - at most 5 %
      - schematic
    * - model_agreement (groups 0 to 3)
-     - 0.279, 0.046, 0.048, 0.047 mV; 0.323, 0.058, 0.059, 0.060 mV; 0.452, 0.059, 0.059, 0.060 mV
+     - 0.272, 0.081, 0.083, 0.061 mV; 0.328, 0.089, 0.090, 0.067 mV; 0.450, 0.098, 0.100, 0.081 mV
      - at most 4 mV
-     - model against the whole tile in test mode, extracted column stages
+     - model against the whole tile in test mode, extracted stages
    * - sequencer_bench
      - 0 failures
      - 0
@@ -434,13 +438,13 @@ are schematics with junction areas and estimated wire loads.
      - at least 1 ns
      - schematic
    * - summing_gain (project row)
-     - 0.031, 0.032, 0.031 %
+     - 0.046, 0.044, 0.047 %
      - at most 0.5 %
-     - schematic
+     - extracted summing stage
    * - offset sigmas (project rows, recorded)
-     - column 4.07 mV, summing 3.11 mV, LL 2.94 mV at tt, 30 mismatch samples
+     - column 4.07 mV, summing 3.49 mV, LL 4.12 mV at tt, 30 mismatch samples
      - no limit
-     - extracted column stage
+     - extracted stages
 
 The model_agreement figure is the worst of conversion A, conversion B and B - A over the group's four
 patterns, model against transistors, at VTEST = 1.6 V. Group 0 is the worst at every corner, through
@@ -450,10 +454,10 @@ each number of rows reset at once, because the rows whose reset opens together k
 The tile_modes bench (benches/tile_modes.sp, written by tools/tile_modes_deck.py) reads another image,
 with eight pixels at the full 0.8 V swing, in the Walsh set and then in six loaded patterns, each shifted
 in on SCK and SDI while the pattern before it converts and read with one START in mode 2. The walsh_error
-and pattern_error rows are judged at tt in CI, which gave the figures above, as did ``signoff sim
-signoff/fourhaar.toml tile_modes --corner tt`` on commit 36873ee. ss_cold and ff_hot are recorded by
-``make tile-modes-corners`` (commit 42133af, same deck), because the deck takes 2.1 to 2.4 times the CPU
-of the tile bench, and on a loaded CI machine two more runs of that length would take CI past 40 minutes.
+and pattern_error rows are judged at tt in CI, which gave the figures above. ss_cold and ff_hot are
+recorded by ``make tile-modes-corners`` (commit 42133af, same deck, with the schematic summing stage),
+because the deck takes 2.1 to 2.4 times the CPU of the tile bench, and on a loaded CI machine two more
+runs of that length would take CI past 40 minutes.
 
 .. list-table:: Loaded patterns of the tile_modes bench
    :header-rows: 1
@@ -495,8 +499,8 @@ of the tile bench, and on a loaded CI machine two more runs of that length would
      - 4
 
 FLAG read high through the flagged pattern and low at every other read (flag_errors = 0 at every
-corner, the pattern_flag row). The largest outputs were LL at 545.9 mV below VREF and the eight-pixel pattern at 246.6 mV above
-it, at tt. Each loaded pattern takes 4 us, because a START is accepted only in an idle slot and its
+corner, the pattern_flag row). The largest outputs were LL at 546.0 mV below VREF and the eight-pixel
+pattern at 246.5 mV above it, at tt. Each loaded pattern takes 4 us, because a START is accepted only in an idle slot and its
 conversion runs in the slot after.
 
 The model reads the Walsh set in test mode as the transistors do. ``make model-walsh`` (the model bench
@@ -508,7 +512,34 @@ model_walsh`` and ``model_loaded`` at tt on commit c51aff0).
 On the drawn column stage alone, signoff/column_amp.toml gives DRC 0 errors, an LVS match with 81 devices
 and 12 ports, an area of 25,444 um2 and the column_linearity row above, on a bench that holds only the
 extracted stage: its plates are driven through the pixel follower's output impedance (84.34, 72.75 and
-98.52 kohm at tt, ss_cold and ff_hot, from a pixel run) and its output drives one summing input.
+98.52 kohm at tt, ss_cold and ff_hot, from a pixel run) and its output drives one summing input. The
+same configuration checks the OTA cell that both stages place (DRC and LVS, 9,312 um2).
+
+On the drawn summing stage alone, signoff/summing_amp.toml gives DRC 0 errors, an LVS match with 189
+devices and 20 ports, an area of 64,387 um2, 1,826 fF of extracted wiring and the settling_summing row
+above. Its bench drives each input through the held column stage's equivalent, 16.23, 14.89 and 18.24
+kohm to the held level with 1.277, 1.365 and 1.190 pF on the node at tt, ss_cold and ff_hot (``signoff
+sim records/column_drive.toml column_drive``), and loads the output with 1 pF. The summing OTA runs on
+20 uA, twice the column OTAs' bias, because the extracted output carries 608 fF of wiring.
+
+.. list-table:: Summing stage, extracted against schematic (summing_gain bench, ``signoff sim`` with and without ``--schematic`` on commit 4421f1d)
+   :header-rows: 1
+
+   * - figure
+     - extracted, tt, ss_cold, ff_hot
+     - schematic
+   * - gain at C2 = 16 units (0.25)
+     - 0.249886, 0.249889, 0.249883
+     - 0.249918, 0.249915, 0.249919
+   * - gain at C2 = 64 units (0.0625)
+     - 0.0625158, 0.0625133, 0.0625192
+     - 0.0624883, 0.0624892, 0.0624883
+   * - offset in reset
+     - -0.132, -0.122, -0.153 mV
+     - -0.132, -0.122, -0.153 mV
+   * - output at weight 0 after hold
+     - -0.282, -0.332, -0.229 mV
+     - -0.152, -0.216, -0.089 mV
 
 The offset sigmas are the spread of one stage's output with no signal, before any correction. Without
 mismatch, the offset of each coefficient is the test-mode fit's offset in the next section.
@@ -566,9 +597,12 @@ within 0.406 mV at both VAPS offsets. The design notes list every figure with it
 Area and power
 --------------
 
-The drawn column stage is 25,444 um2 (signoff/column_amp.toml). The sequencer routes on a 185.6 x 185.6 um
-die (666 cells, of which 97 flip-flops), from ``bash flow/run.sh`` on commit 25b5b62. The other blocks are not drawn yet. The tile
-draws 1.31 mW from VDD and VDDD during a readout at 3.3 V and 27 C (tile bench).
+The drawn column stage is 25,444 um2 (signoff/column_amp.toml) and the drawn summing stage 64,387 um2
+(signoff/summing_amp.toml), of which about 21,000 um2 above its switch rows is still empty. Each places
+the OTA cell of 9,312 um2. The sequencer routes on a 185.6 x 185.6 um die (666 cells, of which 97
+flip-flops), from ``bash flow/run.sh`` on commit 25b5b62. The other blocks are not drawn yet. The tile
+draws 1.55 mW from VDD and VDDD during a readout at 3.3 V and 27 C (tile bench), against 1.31 mW before
+the summing OTA's bias was doubled and its stage drawn.
 
 Plots
 -----
@@ -577,14 +611,15 @@ Plots
    :alt: the sixteen coefficients of the test image at tt beside the equation
 
 The sixteen coefficients of the tile bench's test image at tt, beside the equation, with extracted
-column stages (the tile run at tt of ``bash .ci/run`` on commit 6b4ee4f, drawn by scripts/plot_readout.py).
+column and summing stages (the tile run at tt of ``bash .ci/run`` on commit 4421f1d, drawn by
+scripts/plot_readout.py).
 
 .. image:: walsh_tt.png
    :alt: the sixteen Walsh coefficients and six loaded patterns at tt beside the equation
 
 The sixteen Walsh coefficients and the six loaded patterns of the tile_modes bench's image at tt,
-beside the equation, with extracted column stages (``signoff sim signoff/fourhaar.toml tile_modes
---corner tt`` on commit 36873ee, drawn by scripts/plot_readout.py with ``--modes``).
+beside the equation, with extracted column and summing stages (the tile_modes run at tt of ``bash
+.ci/run`` on commit 4421f1d, drawn by scripts/plot_readout.py with ``--modes``).
 
 .. image:: column_linearity.png
    :alt: column stage output against the summed pixel swing at tt, with its deviation from the best-fit line
@@ -603,6 +638,12 @@ summing input. It settles back inside 0.5 mV by 700 ns, long before the summing 
    :alt: layout of the column stage
 
 The drawn column stage (tools/layout_png.py from the GDS that ``make layout`` writes).
+
+.. image:: summing_amp_layout.png
+   :alt: layout of the summing stage
+
+The drawn summing stage, with the same OTA cell at its left, its switch rows and its common-centroid
+array of 80 units with a ring of dummies (tools/layout_png.py, ``make layout-png``).
 
 Real-number model
 -----------------

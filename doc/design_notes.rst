@@ -237,6 +237,10 @@ Corners sharing a build folder
 ------------------------------
 ``signoff sim`` starts a command bench once for each corner, all at the same time, even with ``no_corners``. The first flow script and the first sequencer script each worked in one shared folder, so two of the three flow runs failed and one sequencer vvp file was corrupted. Both scripts now work in a folder of their corner's name under build/. The flow's result does not depend on the corner, and three flows at once took about a third of CI's CPU, so the flow script now runs one flow under a lock in build/flow/shared. The first corner's run builds the macro and stamps the folder with a hash of rtl/sequencer.sv and the flow's files, and the other runs read the same reports while the stamp matches. ``make signoff`` removes build/flow first, so every signoff run starts one fresh flow.
 
+Block runs shared by the pattern groups
+---------------------------------------
+Each model bench run characterises the blocks (pixel, column, summing and OTA decks) after its test-mode tile run, and the four pattern groups of a corner ran the same four decks with the same VAPS, because the dark calibration does not depend on the group (vaps_v was 1.481660 V in all four groups at tt in the CI run of commit 4421f1d). The block decks took 38 s of the 104 s of one run there, so 9 of the 12 block runs of a CI run were repeats. The model bench now runs them once for each corner under a lock in build/model_blocks, keyed by a hash of the corner's header without its pattern group, the cells, the block decks, the script and VAPS, and the other groups read the stored parameters and logs. Groups 0 and 1 at tt printed every figure exactly as in the CI run of commit 4421f1d, one group running the decks and the other reading them (``signoff sim signoff/fourhaar.toml model --corner tt --at pattern_group=0,1``). ``make signoff`` removes build/model_blocks first.
+
 Simulator settings of the long decks
 ------------------------------------
 The tile deck and the model bench's test-mode tile deck make up most of the CI time. Each ran on the project's reference setting (gear integration at reltol 1e-4, ``xtrtol`` 7), which spends about four Newton iterations on each time point and rejects a quarter of its time points. Settings were compared on ngspice's own counts (``rusage all``), which do not depend on the machine's load, and on the figures. The reference runs are ``signoff sim`` on commit b21e6cc with ``rusage all`` added, and every other run differs from them only in the lines named. All were made on a machine loaded with eight to fourteen other simulations, so the CPU times read high.

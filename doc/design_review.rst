@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the tile was reviewed before any design work by reviewers who had only the specification and the plan. A second reading of the plan raised two more cases (11 and 12), which nothing simulated before them. A review of the first landed tile raised cases 13 to 15, and the crossed corners raised 16 and 17. A review of the test mode, the real-number model and the model bench, by a reviewer with only the specification, the plan and that work, raised cases 18 to 22. A review of that work, the drawn column stage and the CI time raised cases 23 to 29. A review of the plan for the readout modes, further layout and the 8 x 8 extension raised cases 30 to 36, of which 33, 34 and 36 concern the 8 x 8 extension, which is not built. The table keeps each failing case, its severity, the fix and the bench, row or run that covers it. Figures name their run. "Full run" means the whole ``signoff run signoff/fourhaar.toml`` on commit e452f07, at schematic level.
+The plan of the tile was reviewed before any design work by reviewers who had only the specification and the plan. A second reading of the plan raised two more cases (11 and 12), which nothing simulated before them. A review of the first landed tile raised cases 13 to 15, and the crossed corners raised 16 and 17. A review of the test mode, the real-number model and the model bench, by a reviewer with only the specification, the plan and that work, raised cases 18 to 22. A review of that work, the drawn column stage and the CI time raised cases 23 to 29. A review of the plan for the readout modes, further layout and the 8 x 8 extension raised cases 30 to 36, of which 33, 34 and 36 concern the 8 x 8 extension, which is not built. A review of the fast CI raised cases 37 to 41, and a review of the plan for the hard block cases 42 to 46. Drawing the summing stage around the shared OTA cell found cases 47 to 51. The table keeps each failing case, its severity, the fix and the bench, row or run that covers it. Figures name their run. "Full run" means the whole ``signoff run signoff/fourhaar.toml`` on commit e452f07, at schematic level.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,78 @@ The plan of the tile was reviewed before any design work by reviewers who had on
      - minor
      - The level-3 coefficients get a budget of their own before their limit is set, in the plan.
      - not built: the 8 x 8 extension is not started
+   * - 37
+     - At ff_hot the tile deck stopped with "timestep too small" on pixel 0's photodiode for two images under the trapezoidal rule with ``xtrtol`` 20, which had been chosen on one image. The same image read within 0.505 mV with gear and with ``xtrtol`` 10.
+     - serious
+     - A tile deck's setting is chosen on several images, with every pixel at full swing somewhere among them, at every corner, and the tile bench's own image puts a full swing on pixel 0.
+     - Open for the tile bench, which keeps ``xtrtol`` 20 and its image. The modes deck's setting (``xtrtol`` 10) was chosen on three images at three corners (design notes).
+   * - 38
+     - The real-number model stopped under Verilator on its first parameter, because its reader leaned on Icarus's string handling.
+     - serious
+     - The reader takes plain name = value lines, and a test runs the model under both simulators.
+     - tests/test_model_simulators.py: Icarus and Verilator read 0.000 uV apart in seven cases.
+   * - 39
+     - The model held reset tables for four, two and one rows reset at once, and stopped on a loaded pattern that resets three.
+     - serious
+     - The pixel deck also resets three rows at once, and the model takes that table.
+     - ``make model-loaded``, a pattern with three rows of weight +1: 0.072 mV at tt (commit c51aff0).
+   * - 40
+     - The drawn column stage's bench picks its pixel figures by the supply, because a plain deck is not told the process, so a crossed corner takes the figures of the corner with its supply.
+     - minor
+     - None. The linearity moves under 0.002 mV over 200 kohm to 745 ohm of plate impedance. The drawn summing stage's bench picks its column equivalent the same way.
+     - column_amp.toml and summing_amp.toml
+   * - 41
+     - Held-out runs: the model at VTEST 2.2 V, the image that no bench uses, and a read that moved 0.111 and 0.143 mV under the chosen setting against a rule of 0.1 mV.
+     - record
+     - None.
+     - design notes, settings of the long decks
+   * - 42
+     - Magic extracts only the kit's marked diodes, so a bench photodiode moved into the pixel would vanish from LVS and leave each PD with about 3 fF.
+     - fatal
+     - The photodiode becomes a dantenna of about 6 x 6 um in the pixel, in the plan.
+     - not built: the pixel is not drawn yet
+   * - 43
+     - Block benches that hold a bare drawn leaf would simulate neither its schematic loads nor its extraction, and a reset line's coupling to PD would lift Vint by about 7 mV in the tile only.
+     - serious
+     - Each drawn leaf gets its layout key in the models configuration, in the plan.
+     - not built: the leaves are not drawn yet. The two drawn stages carry their layout keys.
+   * - 44
+     - A 23 us window of four tiles is about 84 minutes in one ngspice run.
+     - serious
+     - CI splits the window into runs of about 6 us, in the plan.
+     - not built: the 8 x 8 extension is not started
+   * - 45
+     - A row of weight -1 is pulled down only by the pixel bias after its hold edge, and settle_column steps only +1 rows, so no bench sees the slow direction or the plate line's load.
+     - serious
+     - Each plate line within 40 fF, and settle_column reads a -1 row at full swing with extracted line loads, in the plan.
+     - Open: settle_column still reads +1 rows only.
+   * - 46
+     - Mirrored tiles of the 8 x 8 block hold their rows or columns in reverse order, which test mode cannot see.
+     - serious (for 8 x 8)
+     - Orientation straps latched at START and a centred photodiode, in the plan.
+     - not built: the 8 x 8 extension is not started
+   * - 47
+     - The drawn summing stage's output carries 608 fF of wiring to AC ground, mostly the bottom plates of the 64 C2 units beside the vss mesh, where the schematic had estimated 80 fF. On its 10 uA bias the OTA missed settling_summing on the drawn stage alone, 0.537, 0.505 and 0.724 mV at C2 = 16 units against 0.5 mV.
+     - serious
+     - The bias network's ib4 mirror is doubled, so the summing OTA runs on 20 uA. Power rose from 1.31 to 1.55 mW at tt.
+     - settling_summing on summing_amp.toml: 0.0041, 0.0039 and 0.0066 mV, and on fourhaar.toml 0.0042, 0.0036 and 0.0081 mV (CI run of commit 4421f1d).
+   * - 48
+     - The planted circuit fault c2_fixed_unit_missing patched the summing stage's schematic, which no bench simulates once the stage is drawn, so it no longer moved any figure of the model.
+     - serious (for the fault list)
+     - Replaced by summing_bias_mirror_narrow, the summing OTA's bias mirror drawn a tenth as wide in the bias network, whose schematic the summing_gain bench still simulates and whose gain the model takes.
+     - fault summing_bias_mirror_narrow, caught by summing_gain at 5.22 to 8.32 % against 0.5 % (CI run of commit 4421f1d)
+   * - 49
+     - The flow bench ran the whole OpenROAD flow once for each corner, three at a time, for a result that does not depend on the corner, and the model bench ran the same block decks for each of a corner's four pattern groups.
+     - serious (for the CI time)
+     - The flow runs once under a lock and the other corners read its reports. The model bench runs its block decks once for each corner under a lock, keyed by its inputs.
+     - CI runs in the README: 62 minutes of CPU on commit b0b86f1, 47 on commit 4421f1d with the flow shared, and the shared block runs printed the same figures at tt.
+   * - 50
+     - The OTA cell's mirror and cascode pairs sit side by side in one orientation, not interdigitated.
+     - minor
+     - Left as drawn. Rearranging them would reorder the extracted devices and with them the fixed-seed mismatch draws of the offset and pixel gain rows, which the OTA cell had to leave unchanged. The pairs can be interdigitated when the block is assembled, with the mismatch rows run again.
+     - offset and pixel_gain rows
+   * - 51
+     - The summing stage's floorplan leaves about 150 x 140 um above its switch rows empty (64,387 um2 in all).
+     - minor
+     - The stage is compacted when the block is assembled, with its extracted figures held, as the column stage will be.
+     - not built: the block is not assembled yet

@@ -62,26 +62,84 @@ A 3T pixel integrates until it is sampled, so the light must end before START (a
 
 The Walsh sequences are w0 = (+,+,+,+), w1 = (+,+,-,-), w2 = (+,-,-,+) and w3 = (+,-,+,-), element 0 first. A loaded pattern is a 16-bit word shifted in on SDI at SCK's rise, most significant bit first: bits 15 to 12 mark the rows of weight +1, 11 to 8 the rows of weight -1, 7 to 4 the columns of weight +1 and 3 to 0 the columns of weight -1, bit k of each mask for row or column k. A row or column with both bits set reads as weight 0 and raises FLAG. An accepted START copies the register into a latch that the readout alone reads, so you can shift the next pattern in during a readout. Keep SCK still while START is high. A loaded pattern with more than two rows of weight -1 is read with every row and column weight negated, which leaves each pixel's weight unchanged and keeps the column stages within their output range. At the highest gain a pattern must have at most eight pixels of weight -1. doc/datasheet.rst gives the timing and the swing rules.
 
-## Column stage layout
+## Layout
 
-The column stage is drawn by a short Magic script, layout/column_amp.tcl, which `make layout` turns into build/layout/column_amp.gds. It places the kit's devices through Magic's sg13g2 generators and wires them with plain boxes and vias.
+Both switched-capacitor stages are drawn by short Magic scripts, which `make layout` turns into GDS under build/layout. layout/ota.tcl draws the OTA once as its own cell, and layout/column_amp.tcl and layout/summing_amp.tcl each place that cell and draw their switches and capacitor array around it. layout/common.tcl holds the drawing procedures and the channel track table that the three scripts share. The scripts place the kit's devices through Magic's sg13g2 generators and wire them with plain boxes and vias.
 
-![Column stage layout](doc/column_amp_layout.png)
+### OTA cell
 
-The four Cpix units, the four fixed C1 units and the twelve switched C1 units form one common-centroid array of 50 fF units (right), with a ring of dummy units. Rows of column-line units alternate with rows of bank units, every unit sits in a hole of a vss mesh, and a vss line runs between each top-plate bus and the next row, so that the column line faces only its own plates and ground. The column buses leave the array on the opposite side from the bank buses. The sixteen compensation units form a plain array (left). The OTA's NMOS and PMOS rows (below) share one routing channel. The input pair is drawn ABBA, the mirror and cascode pairs sit side by side in one orientation, and a p+ ring to vss and an n-well ring to vdd surround the two rows. The column line leaves each switch outward on TopMetal1 and crosses the channel over a metal5 vss shield.
+The OTA's NMOS and PMOS rows share one routing channel on metal3. The input pair is drawn ABBA, the mirror and cascode pairs sit side by side in one orientation, and a p+ ring to vss and an n-well ring to vdd surround the two rows. The sixteen compensation units form a plain array above the PMOS row. Every port leaves on the cell's east side, where a stage continues the channel tracks and the rings. The inverting input (the column line or the summing node) runs on TopMetal1 below the NMOS ring, away from the output and the switch enables.
 
 | figure | value | run |
 | --- | --- | --- |
-| area | 25,444 um2 | `signoff run signoff/column_amp.toml` on commit ac389e9 |
+| size | 87.41 x 106.53 um (9,312 um2) | `signoff run signoff/column_amp.toml`, which checks the cell on its own (DRC, LVS) |
+| ports | inp, inn, out, ib, vdd, vss | |
+
+### Column stage
+
+![Column stage layout](doc/column_amp_layout.png)
+
+The four Cpix units, the four fixed C1 units and the twelve switched C1 units form one common-centroid array of 50 fF units (right), with a ring of dummy units. Rows of column-line units alternate with rows of bank units, every unit sits in a hole of a vss mesh, and a vss line runs between each top-plate bus and the next row, so that the column line faces only its own plates and ground. The column buses leave the array on the opposite side from the bank buses. The OTA cell sits at the left, and the switches (SR1, the tie and four G1 gates) continue its rows. The column line leaves each switch outward on TopMetal1 and crosses the channel over a metal5 vss shield.
+
+| figure | value | run |
+| --- | --- | --- |
+| area | 25,444 um2 | `signoff run signoff/column_amp.toml` on commit ac389e9, unchanged with the OTA cell placed |
 | DRC (kit KLayout deck) | 0 errors | same run |
 | LVS | match, 81 devices and 12 ports | same run |
 | extracted wiring | 784 fF | same layout, `signoff run signoff/column_amp.toml` during the layout work |
 | gain, extracted against schematic | 0.249836 against 0.250007 at tt (-0.07 %), within 0.072 % at ss_cold and ff_hot | `signoff sim signoff/column_amp.toml column_linearity` with and without `--schematic`, run while that bench still held schematic pixels |
 | offset at Vamp, extracted against schematic | -0.082 against -0.054 mV at tt, within 0.1 mV at ss_cold and ff_hot | same runs |
 
-signoff/column_amp.toml signs off the drawn stage alone (DRC, LVS, extraction, its locked column_linearity row and the planted layout fault, a C1 unit wired to a pixel line, which LVS catches). In signoff/fourhaar.toml column_amp carries its layout, so every bench that instantiates column_amp simulates the extracted netlist. The stability and noise benches build the column stage from its schematic parts, because stability breaks the loop inside the stage and the noise terms are found by device name. Both add the extracted wiring of the drawn stage to AC ground (78 fF on the column line, 243 fF on the output) as loads.
+signoff/column_amp.toml signs off the drawn stage alone (DRC, LVS, extraction, its locked column_linearity row and the planted layout fault, a C1 unit wired to a pixel line, which LVS catches), and the OTA cell on its own (DRC and LVS). In signoff/fourhaar.toml column_amp carries its layout, so every bench that instantiates column_amp simulates the extracted netlist. The stability and noise benches build both stages from their schematic parts, because stability breaks the loop inside a stage and the noise terms are found by device name. They add each drawn stage's extracted wiring to AC ground as loads: 78 fF on the column line and 242 fF on the column output, 201 fF on the summing node and 608 fF on the summing output.
 
-### Linearity of the drawn stage
+Moving the OTA into its own cell kept every OTA device where the column stage had drawn it, so the extracted device list, and with it the fixed-seed mismatch draws, stayed the same. The column stage's rows before and after, from the CI run of commit b0b86f1 and from `signoff sim signoff/fourhaar.toml BENCH` on the tree of commit 0a56249 (offset and pixel_gain at ss_cold and ff_hot before the change from the same command on commit b0b86f1):
+
+| row | corner | before | after | change |
+| --- | --- | --- | --- | --- |
+| column_linearity | tt, ss_cold, ff_hot | 0.0273, 0.0162, 0.0455 mV | 0.0323, 0.0132, 0.0476 mV | at most 0.005 mV |
+| settling_column (C1 = 4, 16 units) | tt | 0, 0 mV | 0, 0.001 mV | 0.001 mV |
+| settling_column | ss_cold | 0.0028, 0.001 mV | 0.0028, 0.001 mV | 0 |
+| settling_column | ff_hot | 0.0121, 0.004 mV | 0.0122, 0.004 mV | 0.0001 mV |
+| pixel_gain_sigma | tt, ss_cold, ff_hot | 0.20365, 0.20059, 0.20179 % | 0.20022, 0.20331, 0.20092 % | at most 0.0034 % |
+| offset_column_sigma | tt, ss_cold, ff_hot | 4.069156, 4.055123, 4.083444 mV | 4.069200, 4.055150, 4.083474 mV | at most 0.00004 mV |
+
+### Summing stage
+
+![Summing stage layout](doc/summing_amp_layout.png)
+
+The sixteen input units (four for each column) and the C2 bank (16 fixed and 48 switched units) form one common-centroid array of 80 units (right) with a ring of dummy units, ten columns by twelve rows. Each input group has one unit in each half of its row and the point-mirrored pair in the other input row, and the fixed and switched C2 rows lie symmetrically about the centre, so that every group's centroid is the array's centre. Mirroring the array about its vertical axis swaps groups 0 and 3, and 1 and 2. The array keeps the column stage's method: a vss mesh around every unit, a vss line between each top-plate bus and the next row, and the summing node's buses on the side opposite the bank's. The OTA cell sits at the left, followed by SR2, the tie, the eight G2 gates and the CSA and CSB switches of each column, so that the plate lines stay short and never pass a switch on the summing node. The summing node leaves each switch outward on TopMetal1 and crosses the channel over a metal5 vss shield. The area above the switch rows is still empty and will be filled when the block is assembled.
+
+| figure | value | run |
+| --- | --- | --- |
+| area | 64,387 um2 (346.26 x 185.95 um) | `signoff run signoff/summing_amp.toml` on commit 4421f1d |
+| DRC (kit KLayout deck) | 0 errors | same run |
+| LVS | match, 189 devices and 20 ports | same run |
+| extracted wiring | 1,826 fF | same run |
+| wiring to AC ground | summing node 201 fF, output 608 fF, bank 259 fF | `signoff extract signoff/summing_amp.toml summing_amp` |
+| coupling from each plate line to the summing node | 2.36, 2.37, 2.38, 2.41 fF | same extraction |
+
+Most of the output's wiring is the bottom plates of the 64 C2 units beside the vss mesh. The schematic had estimated 80 fF, and on its 10 uA bias the OTA missed the settling row on the drawn stage (0.54 to 0.72 mV), so the bias network gives the summing OTA 20 uA (doc/design_notes.rst). Each plate line's coupling to the summing node is about 0.58 fF of a unit's own fringe for each of its four units, which scales the inputs and C2 alike, and the four lines differ by 0.05 fF, 0.024 % of an input.
+
+The summing_gain bench (benches/model/summing.sp) gives the stage's gain and offset, extracted against its schematic, with the schematic on the same 20 uA (`signoff sim signoff/fourhaar.toml summing_gain` with and without `--schematic` on commit 4421f1d):
+
+| figure | corner | extracted | schematic |
+| --- | --- | --- | --- |
+| gain at C2 = 16 units (4 Cpix/C2 = 0.25) | tt, ss_cold, ff_hot | 0.249886, 0.249889, 0.249883 | 0.249918, 0.249915, 0.249919 |
+| gain at C2 = 64 units (0.0625) | tt, ss_cold, ff_hot | 0.0625158, 0.0625133, 0.0625192 | 0.0624883, 0.0624892, 0.0624883 |
+| offset in reset (WOUT - VREF) | tt, ss_cold, ff_hot | -0.132, -0.122, -0.153 mV | -0.132, -0.122, -0.153 mV |
+| output at weight 0 after hold (offset and SR2's charge) | tt, ss_cold, ff_hot | -0.282, -0.332, -0.229 mV | -0.152, -0.216, -0.089 mV |
+
+signoff/summing_amp.toml signs off the drawn stage alone: DRC, LVS, extraction, its locked settling_summing row and the planted layout fault, a fixed C2 unit wired to the plate of column 2, which LVS catches. Its bench, benches/settle_summing_drawn.sp, holds the extracted stage and kit devices only. Each input is driven through an equivalent of the column stage in hold, a resistance to the held level with a capacitance on the node, which a 1 uA step into the extracted column stage's output gives at each corner (`signoff sim records/column_drive.toml column_drive`):
+
+| corner | resistance | capacitance | time constant |
+| --- | --- | --- | --- |
+| tt | 16.23 kohm | 1.277 pF | 20.7 ns |
+| ss_cold | 14.89 kohm | 1.365 pF | 20.3 ns |
+| ff_hot | 18.24 kohm | 1.190 pF | 21.7 ns |
+
+The output drives 1 pF, ib takes 20 uA from a current source, and the switches move with 3 ns edges in the tile's phase order, CSA and CSB 10 ns after SR2. In signoff/fourhaar.toml summing_amp carries its layout too, so the tile, model, settle_summing, summing_gain and offset benches simulate its extraction.
+
+### Linearity of the drawn column stage
 
 The locked column_linearity row of signoff/column_amp.toml runs benches/column_linearity_drawn.sp, which holds the extracted column stage and kit devices only. Each plate is driven by a PWL source through a resistor equal to the pixel follower's output impedance, with the timing of fourhaar's benches/column_linearity.sp: the plate follows its pixel in A and returns to VAPS in B to D, and the pixel is reset in C and D, so the nine conversions swing 0 to 0.8 V below the dark level, with VAPS 20 mV above it. The OTA's ib input takes 10 uA from a current source. The output drives one summing-stage input, four 50 fF units behind CSA and CSB switches written with the kit's devices at the sizes and junction areas of transmission_gate, because that cell has no layout. scripts/column_linearity.py reads the waveforms as before.
 
@@ -99,43 +157,45 @@ The drawn-bench figures come from `signoff run signoff/column_amp.toml` on commi
 
 The datasheet, doc/datasheet.rst, has every row of the specification with its figure at each corner, its source (model, schematic or extracted layout) and its run, the test-mode timing and fit, the crossed corners and the plots.
 
-In `bash .ci/run` on a clean clone of commit d416f67 with an empty HOME (14 min 3 s on 8 cores, 90 min of user CPU and 2 min of system CPU), `signoff run` ended in SIGNOFF PASS on signoff/column_amp.toml, with its layout fault caught, and in SIGNOFF PASS on signoff/fourhaar.toml, with all 24 rows met and all seven planted faults caught. Its spec/values.csv is identical to that of the same command on commit 01bf445 (14 min 22 s), which had every row but pattern_flag. signoff/pending lists only the two locked blocks that are not built yet (the drawn summing stage and the drawn analog block). Every figure of the rows that were there before is the one of the CI run of commit 6b4ee4f (33 min 17 s on a loaded machine), except model_agreement, which moved by 0.002 mV at most, and the flow's slacks.
+In `bash .ci/run` on a clean clone of commit 4421f1d with an empty HOME (9 min 36 s on 8 cores, 47 min of user CPU and 1 min of system CPU), `signoff run` ended in SIGNOFF PASS on all three configurations: signoff/column_amp.toml, with the OTA cell checked on its own and the layout fault caught; signoff/summing_amp.toml, with its layout fault caught; and signoff/fourhaar.toml, with all 24 rows met and all seven planted faults caught. signoff/pending lists only the locked block that is not built yet (the drawn analog block). Every bench that holds a stage simulates its extraction.
 
 | row | tt, ss_cold, ff_hot | limit |
 | --- | --- | --- |
-| coefficient_error (whole tile, extracted column stages) | 0.85, 1.15, 0.50 mV | at most 8 mV |
-| walsh_error (Walsh set, whole tile) | 0.95 mV in CI; 1.26, 0.62 mV recorded by `make tile-modes-corners` | at most 8 mV |
-| pattern_error (six loaded patterns, whole tile) | 0.86 mV in CI; 1.16, 0.62 mV recorded | at most 8 mV |
+| coefficient_error (whole tile, extracted stages) | 0.98, 1.27, 0.65 mV | at most 8 mV |
+| walsh_error (Walsh set, whole tile) | 1.10 mV in CI; 1.26, 0.62 mV recorded by `make tile-modes-corners` before the summing stage was drawn | at most 8 mV |
+| pattern_error (six loaded patterns, whole tile) | 0.99 mV in CI; 1.16, 0.62 mV recorded before the summing stage was drawn | at most 8 mV |
 | pattern_flag (FLAG against the loaded patterns) | 0 in CI; 0, 0 recorded | 0 |
-| model_agreement (worst of four pattern groups) | 0.28, 0.32, 0.45 mV | at most 4 mV |
-| model in the Walsh set, test mode (recorded, `make model-walsh`) | 0.26 mV at tt | 4 mV |
-| column_linearity (drawn stage alone, column_amp.toml) | 0.0339, 0.0184, 0.0461 mV | at most 4 mV |
-| power at 3.3 V and 27 C | 1.31 mW | at most 2.2 mW |
-| noise (estimate from .noise) | 291, 260, 337 uV | at most 800 uV |
+| model_agreement (worst of four pattern groups) | 0.27, 0.33, 0.45 mV | at most 4 mV |
+| model in the Walsh set, test mode (recorded, `make model-walsh`, before the summing stage was drawn) | 0.26 mV at tt | 4 mV |
+| settling_summing (drawn stage alone, summing_amp.toml, C2 = 16 units) | 0.0041, 0.0039, 0.0066 mV | at most 0.5 mV |
+| column_linearity (drawn stage alone, column_amp.toml) | 0.0311, 0.0165, 0.0455 mV | at most 4 mV |
+| power at 3.3 V and 27 C | 1.55 mW | at most 2.2 mW |
+| noise (estimate from .noise) | 293, 261, 340 uV | at most 800 uV |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 |
 | flow_routing, flow_setup, flow_hold | 0 violations, 1.880 ns, 0.123 ns | 0, at least 0, at least 0 |
 
-The recorded ss_cold and ff_hot figures of the modes bench come from `make tile-modes-corners` on commit 42133af, and the model's Walsh figure from `signoff sim records/fourhaar_records.toml model_walsh --corner tt` for pattern groups 0 to 3 on commit c51aff0 (0.255, 0.165, 0.170 and 0.219 mV).
+The recorded ss_cold and ff_hot figures of the modes bench come from `make tile-modes-corners` on commit 42133af, and the model's Walsh figure from `signoff sim records/fourhaar_records.toml model_walsh --corner tt` for pattern groups 0 to 3 on commit c51aff0 (0.255, 0.165, 0.170 and 0.219 mV). Both were made with the schematic summing stage and were not run again.
 
 ![Sixteen coefficients at tt](doc/readout_tt.png)
 
-The image is the tt tile run of the CI run of commit 6b4ee4f, with extracted column stages, each coefficient beside the equation. Its figures are unchanged since.
+The sixteen coefficients of the tile bench's image at tt, each beside the equation, with extracted column and summing stages (the tt tile run of the CI run of commit 4421f1d).
 
 ![Walsh set and loaded patterns at tt](doc/walsh_tt.png)
 
-The Walsh set and the six loaded patterns of the modes bench at tt (`signoff sim signoff/fourhaar.toml tile_modes --corner tt` on commit 36873ee, the same figures as the CI run).
+The Walsh set and the six loaded patterns of the modes bench at tt, from the same CI run.
 
 ## Bench run times
 
-Each bench's `minutes` is at least three times its time alone. The times are user CPU of one `signoff sim` with `-j 1` in the CI run of commit 6b4ee4f, on a machine that other simulations shared, so they read high. The CI run of commit 01bf445 ran on a quieter machine, about five times as fast: there the tile deck took 134 s of transient analysis at tt, the modes deck 319 s (170,072 iterations, 2.4 times the tile's CPU), the model's test-mode tile deck 83 to 126 s, and the whole CI 14 min 22 s.
+Each bench's `minutes` is at least three times its time alone. The table gives the CI run of commit 4421f1d, on a quiet machine, where a figure comes from it, and otherwise the CI run of commit 6b4ee4f, on a machine that other simulations shared and about five times as slow, with its user CPU of one `signoff sim` with `-j 1`.
 
 | bench | runs per corner | time of one run | slowest | minutes |
 | --- | --- | --- | --- | --- |
-| tile | 1 | 12 min 44 s of transient analysis at tt in the CI run above, 79,244 Newton iterations | ff_hot, 13 min 42 s | 120 |
-| tile_modes | 1, at tt only in CI | 319 s of transient analysis at tt in the CI run of commit 01bf445, 170,072 iterations, about 2.1 to 2.4 times the tile deck | ff_hot, 399 s (`make tile-modes-corners`) | 120 |
-| model | 4 (pattern groups) | test-mode tile deck 7 min 41 s to 8 min 9 s of transient analysis at tt in the CI run, about 49,500 iterations each, plus the block decks (pixel deck about 2 min 17 s) | ff_hot, 10 min 14 s for the tile deck | 100 |
+| tile | 1 | 101.5 s of transient analysis at tt in the CI run of commit 4421f1d, 77,769 Newton iterations (12 min 44 s and 79,244 iterations in the loaded run of commit 6b4ee4f, with the schematic summing stage) | ff_hot, 104.7 s | 120 |
+| tile_modes | 1, at tt only in CI | 215.8 s of transient analysis at tt in the CI run of commit 4421f1d, 159,646 iterations, about 2.1 times the tile deck | ff_hot, 399 s (`make tile-modes-corners` on commit 42133af) | 120 |
+| model | 4 (pattern groups) | test-mode tile deck 61 to 68 s of transient analysis in the CI run of commit 4421f1d, about 48,400 iterations each, plus the block decks (7 min 41 s to 8 min 9 s for the tile deck at tt in the loaded run) | ff_hot, 10 min 14 s for the tile deck in the loaded run | 100 |
 | column_linearity | 1 | 33 s at tt | ss_cold, 36 s | 5 |
 | column_linearity in column_amp.toml | 1 | 14 s at tt (`signoff sim signoff/column_amp.toml column_linearity --corner tt`) | ss_cold, 16 s | 2 |
+| settle_summing in summing_amp.toml | 2 (C2 settings) | under 1 s for both at tt on the schematic (`signoff sim` with a schematic-only configuration), 3.2 s for all six runs of the spec check in the CI run of commit 4421f1d | | 3 |
 | settle_column | 2 (C1 settings) | 9 s and 11 s at tt | ss_cold C1 = 4, 15 s | 5 |
 | settle_summing | 2 (C2 settings) | 1 min 23 s for both at tt | ss_cold, 2 min 57 s for both | 6 |
 | summing_gain | 1 | 1 min 31 s at tt | ff_hot, 1 min 50 s | 8 |
@@ -146,10 +206,10 @@ Each bench's `minutes` is at least three times its time alone. The times are use
 | drivers | 1 | 1 min 27 s at tt | ss_cold, 1 min 33 s | 6 |
 | offset | 30 samples at tt | 3 min 4 s for the 30, about 6 s a sample | tt only | 5 |
 | sequencer | 1 (no corner) | 7.3 s with the modes (commit b3f7beb) | | 1 |
-| flow | 1 (no corner) | 3 min 42 s wall, 4 min 33 s of CPU on 2 cores | | 20 |
+| flow | 1 for all corners | about 5 min wall on 2 cores for the one flow in the CI run of commit 4421f1d, which the other two corners' runs read | | 20 |
 | column_amp.toml, whole run | | 30 s wall, 1 min 11 s of CPU (DRC 17 s) | | |
 
-The CI run of commit 6b4ee4f took 33 min 17 s on 8 cores and 237 minutes of CPU, within the 40 minutes it must keep and over the 30 it aims at. The spec check took 29 min 13 s and the six planted faults 3 min 26 s. The modes add one run of the modes deck at tt (about 27 minutes of CPU on that machine, by its ratio to the tile deck), a fifth table in the model's pixel deck (26% more of that deck's CPU, twelve times) and Verilator builds in the tests. In the CI run of commit 01bf445 the spec check took 12 min 41 s and the seven planted faults 57 s. The two long decks run on the trapezoidal rule at reltol 1e-4 with a looser time-step tolerance, and each block bench on the loosest setting that moved none of its figures by more than a tenth of its margin, which halves their Newton iterations; doc/design_notes.rst has the settings table with its runs. The locked model_agreement row still asks for twelve 27 us transistor runs of the tile in test mode, now about 8 to 10 minutes each.
+The CI run of commit 4421f1d took 9 min 36 s on 8 cores and 47 minutes of user CPU, where the CI run of commit b0b86f1, the last before the summing stage was drawn, took 9 min 52 s and 62 minutes on the same machine. The spec check of signoff/fourhaar.toml took 8 min 21 s and its seven planted faults 33 s. The saving comes from the flow bench, which ran the whole OpenROAD flow once for each corner, three at a time on two cores each, and now runs it once under a lock and lets the other corners read its reports. The extracted summing stage costs the tile deck about 15% more CPU for the same number of iterations (tile at tt: 101.5 s against 89.4 s of transient analysis on the same machine). The CI run of commit 6b4ee4f took 33 min 17 s on a loaded machine (237 minutes of CPU), so by CPU the CI run of commit 4421f1d would take about 7 times its quiet time on such a machine, near 25 minutes after the flow's saving, within the 40 minutes that CI must keep. The two long decks run on the trapezoidal rule at reltol 1e-4 with a looser time-step tolerance, and each block bench on the loosest setting that moved none of its figures by more than a tenth of its margin, which halves their Newton iterations; doc/design_notes.rst has the settings table with its runs.
 
 ## Running
 
