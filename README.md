@@ -137,7 +137,7 @@ signoff/summing_amp.toml signs off the drawn stage alone: DRC, LVS, extraction, 
 | ss_cold | 14.89 kohm | 1.365 pF | 20.3 ns |
 | ff_hot | 18.24 kohm | 1.190 pF | 21.7 ns |
 
-The output drives 1 pF, ib takes 20 uA from a current source, and the switches move with 3 ns edges in the tile's phase order, CSA and CSB 10 ns after SR2. In signoff/fourhaar.toml summing_amp carries its layout too, so the tile, model, settle_summing, summing_gain and offset benches simulate its extraction.
+The output drives 1 pF, ib takes 20 uA from a current source, and the switches move with 3 ns edges in the tile's phase order, CSA and CSB 10 ns after SR2. In signoff/fourhaar.toml summing_amp carries its layout too, so the tile, model, settle_summing, summing_gain and offset benches simulate its extraction. The planted circuit fault that removed a C2 unit from the summing stage's schematic could no longer reach any figure once the stage was drawn, so the circuit fault that moves a figure of the model is now summing_bias_mirror_narrow: the summing OTA's mirror in the bias network drawn a tenth as wide, which the summing_gain bench, whose gains the model takes, catches at every corner.
 
 ### Linearity of the drawn column stage
 
