@@ -338,11 +338,11 @@ wire loads.
      - at most 8 mV
      - whole tile, extracted stages
    * - walsh_error (project row, tile_modes bench)
-     - 1.10 mV at tt; 1.26, 0.62 mV at ss_cold and ff_hot, recorded with the schematic summing stage
+     - 1.10 mV at tt; 1.38, 0.77 mV at ss_cold and ff_hot, recorded
      - at most 8 mV
      - whole tile, extracted stages
    * - pattern_error (project row, tile_modes bench)
-     - 0.99 mV at tt; 1.16, 0.62 mV at ss_cold and ff_hot, recorded with the schematic summing stage
+     - 0.99 mV at tt; 1.27, 0.80 mV at ss_cold and ff_hot, recorded
      - at most 8 mV
      - whole tile, extracted stages
    * - pattern_flag (project row, tile_modes bench)
@@ -455,7 +455,7 @@ The tile_modes bench (benches/tile_modes.sp, written by tools/tile_modes_deck.py
 with eight pixels at the full 0.8 V swing, in the Walsh set and then in six loaded patterns, each shifted
 in on SCK and SDI while the pattern before it converts and read with one START in mode 2. The walsh_error
 and pattern_error rows are judged at tt in CI, which gave the figures above. ss_cold and ff_hot are
-recorded by ``make tile-modes-corners`` (commit 42133af, same deck, with the schematic summing stage),
+recorded by ``make tile-modes-corners`` (commit 0c0e696, same deck),
 because the deck takes 2.1 to 2.4 times the CPU of the tile bench, and on a loaded CI machine two more
 runs of that length would take CI past 40 minutes.
 
@@ -504,10 +504,10 @@ pattern at 246.5 mV above it, at tt. Each loaded pattern takes 4 us, because a S
 conversion runs in the slot after.
 
 The model reads the Walsh set in test mode as the transistors do. ``make model-walsh`` (the model bench
-in mode 1, outside CI) gave 0.255, 0.165, 0.170 and 0.219 mV for pattern groups 0 to 3 at tt, and
+in mode 1, outside CI) gave 0.252, 0.156, 0.162 and 0.213 mV for pattern groups 0 to 3 at tt, and
 ``make model-loaded``, a loaded pattern with three rows of weight +1 (rows (+1, +1, +1, 0), columns (+1,
--1, +1, 0)), gave 0.072 mV, against a target of 4 mV (``signoff sim records/fourhaar_records.toml
-model_walsh`` and ``model_loaded`` at tt on commit c51aff0).
+-1, +1, 0)), gave 0.099 mV, against a target of 4 mV (both on commit 49aa579, with the extracted
+stages).
 
 On the drawn column stage alone, signoff/column_amp.toml gives DRC 0 errors, an LVS match with 81 devices
 and 12 ports, an area of 25,444 um2 and the column_linearity row above, on a bench that holds only the

@@ -206,7 +206,7 @@ The plan of the tile was reviewed before any design work by reviewers who had on
      - The model held reset tables for four, two and one rows reset at once, and stopped on a loaded pattern that resets three.
      - serious
      - The pixel deck also resets three rows at once, and the model takes that table.
-     - ``make model-loaded``, a pattern with three rows of weight +1: 0.072 mV at tt (commit c51aff0).
+     - ``make model-loaded``, a pattern with three rows of weight +1: 0.072 mV at tt (commit c51aff0), and 0.099 mV with the extracted summing stage (commit 49aa579).
    * - 40
      - The drawn column stage's bench picks its pixel figures by the supply, because a plain deck is not told the process, so a crossed corner takes the figures of the corner with its supply.
      - minor

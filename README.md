@@ -162,11 +162,11 @@ In `bash .ci/run` on a clean clone of commit 4421f1d with an empty HOME (9 min 3
 | row | tt, ss_cold, ff_hot | limit |
 | --- | --- | --- |
 | coefficient_error (whole tile, extracted stages) | 0.98, 1.27, 0.65 mV | at most 8 mV |
-| walsh_error (Walsh set, whole tile) | 1.10 mV in CI; 1.26, 0.62 mV recorded by `make tile-modes-corners` before the summing stage was drawn | at most 8 mV |
-| pattern_error (six loaded patterns, whole tile) | 0.99 mV in CI; 1.16, 0.62 mV recorded before the summing stage was drawn | at most 8 mV |
+| walsh_error (Walsh set, whole tile) | 1.10 mV in CI; 1.38, 0.77 mV recorded by `make tile-modes-corners` | at most 8 mV |
+| pattern_error (six loaded patterns, whole tile) | 0.99 mV in CI; 1.27, 0.80 mV recorded | at most 8 mV |
 | pattern_flag (FLAG against the loaded patterns) | 0 in CI; 0, 0 recorded | 0 |
 | model_agreement (worst of four pattern groups) | 0.27, 0.33, 0.45 mV | at most 4 mV |
-| model in the Walsh set, test mode (recorded, `make model-walsh`, before the summing stage was drawn) | 0.26 mV at tt | 4 mV |
+| model in the Walsh set, test mode (recorded, `make model-walsh`) | 0.25 mV at tt | 4 mV |
 | settling_summing (drawn stage alone, summing_amp.toml, C2 = 16 units) | 0.0041, 0.0039, 0.0066 mV | at most 0.5 mV |
 | column_linearity (drawn stage alone, column_amp.toml) | 0.0311, 0.0165, 0.0455 mV | at most 4 mV |
 | power at 3.3 V and 27 C | 1.55 mW | at most 2.2 mW |
@@ -174,7 +174,7 @@ In `bash .ci/run` on a clean clone of commit 4421f1d with an empty HOME (9 min 3
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 |
 | flow_routing, flow_setup, flow_hold | 0 violations, 1.880 ns, 0.123 ns | 0, at least 0, at least 0 |
 
-The recorded ss_cold and ff_hot figures of the modes bench come from `make tile-modes-corners` on commit 42133af, and the model's Walsh figure from `signoff sim records/fourhaar_records.toml model_walsh --corner tt` for pattern groups 0 to 3 on commit c51aff0 (0.255, 0.165, 0.170 and 0.219 mV). Both were made with the schematic summing stage and were not run again.
+The recorded ss_cold and ff_hot figures of the modes bench come from `make tile-modes-corners` on commit 0c0e696, with the extracted stages, and the model's Walsh figure from `make model-walsh` on commit 49aa579 (0.252, 0.156, 0.162 and 0.213 mV for pattern groups 0 to 3 at tt).
 
 ![Sixteen coefficients at tt](doc/readout_tt.png)
 
@@ -191,7 +191,7 @@ Each bench's `minutes` is at least three times its time alone. The table gives t
 | bench | runs per corner | time of one run | slowest | minutes |
 | --- | --- | --- | --- | --- |
 | tile | 1 | 101.5 s of transient analysis at tt in the CI run of commit 4421f1d, 77,769 Newton iterations (12 min 44 s and 79,244 iterations in the loaded run of commit 6b4ee4f, with the schematic summing stage) | ff_hot, 104.7 s | 120 |
-| tile_modes | 1, at tt only in CI | 215.8 s of transient analysis at tt in the CI run of commit 4421f1d, 159,646 iterations, about 2.1 times the tile deck | ff_hot, 399 s (`make tile-modes-corners` on commit 42133af) | 120 |
+| tile_modes | 1, at tt only in CI | 215.8 s of transient analysis at tt in the CI run of commit 4421f1d, 159,646 iterations, about 2.1 times the tile deck | 199.8 s at ss_cold and 195.8 s at ff_hot, two runs side by side (`make tile-modes-corners` on commit 0c0e696) | 120 |
 | model | 4 (pattern groups) | test-mode tile deck 61 to 68 s of transient analysis in the CI run of commit 4421f1d, about 48,400 iterations each, plus the block decks (7 min 41 s to 8 min 9 s for the tile deck at tt in the loaded run) | ff_hot, 10 min 14 s for the tile deck in the loaded run | 100 |
 | column_linearity | 1 | 33 s at tt | ss_cold, 36 s | 5 |
 | column_linearity in column_amp.toml | 1 | 14 s at tt (`signoff sim signoff/column_amp.toml column_linearity --corner tt`) | ss_cold, 16 s | 2 |
