@@ -218,9 +218,9 @@ You need ngspice 45 with d_cosim and Icarus Verilog, xschem, Magic, Netgen and K
 | command | what it does |
 | --- | --- |
 | `make readout` | runs the whole tile at tt on its test image, prints the sixteen coefficients beside the equation and writes build/readout.png |
-| `make check` | what CI runs: builds the netlists, the sequencer and the column stage layout, runs the Python tests, runs `signoff run` on signoff/column_amp.toml and signoff/fourhaar.toml and prints signoff/pending |
-| `make layout` | draws the column stage with Magic into build/layout/column_amp.gds |
-| `make layout-png` | redraws doc/column_amp_layout.png from the GDS with KLayout's Python module (`PYTHON_EXE`) |
+| `make check` | what CI runs: builds the netlists, the sequencer and the layouts, runs the Python tests, runs `signoff run` on signoff/column_amp.toml, signoff/fourhaar.toml and signoff/summing_amp.toml and prints signoff/pending |
+| `make layout` | draws the OTA cell and then both stages with Magic into build/layout (ota.gds, column_amp.gds, summing_amp.gds) |
+| `make layout-png` | redraws doc/column_amp_layout.png and doc/summing_amp_layout.png from the GDS with KLayout's Python module (`PYTHON_EXE`) |
 | `make crossings` | runs the block benches at the five crossed corners and the tile at VAPS 30 mV off, outside CI, and writes build/crossings/table.rst (about 1 hour on 3 cores) |
 | `make bench-NAME CORNER=tt` | one bench at one corner (NAME is tile, tile_modes, column_linearity, settle_column, settle_summing, pixel_gain, noise, stability, startup, drivers, offset, summing_gain, model or sequencer); add `GROUP=N` for the model's pattern group |
 | `make sweep` | runs the model bench's block decks at tt, the model over ten VTEST levels for every coefficient, and the fit; prints the table and writes its plot under build/sweep |
