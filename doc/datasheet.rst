@@ -312,9 +312,10 @@ In mode 1, W0,0 has sixteen and every other Walsh pattern eight. A loaded patter
 Results
 -------
 
-Every figure below comes from ``bash .ci/run`` on a clean clone of commit CIRUN with an empty HOME,
+Every figure below comes from ``bash .ci/run`` on a clean clone of commit 16cbeb1 with an empty HOME,
 in which ``signoff run`` ended in SIGNOFF PASS on signoff/fourhaar.toml, signoff/column_amp.toml and
-signoff/summing_amp.toml (CITIME on 8 cores), unless a row names another run. Figures are given at tt,
+signoff/summing_amp.toml (9 min 3 s on 8 cores, 41 min of CPU), unless a row names another run. The CI run of commit
+4421f1d, before the model bench shared its block runs, gave the same figures. Figures are given at tt,
 ss_cold and ff_hot in that order. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs)
 and ff_hot (3.6 V, 85 C, passives bcs), each with VDDD at 1.2, 1.08 and 1.32 V. The source says what was
 simulated: the column and summing stages are their extracted layouts wherever a bench instantiates

@@ -235,7 +235,7 @@ In the stock OpenROAD flow the clock tree builder balanced the latency of the PH
 
 Corners sharing a build folder
 ------------------------------
-``signoff sim`` starts a command bench once for each corner, all at the same time, even with ``no_corners``. The first flow script and the first sequencer script each worked in one shared folder, so two of the three flow runs failed and one sequencer vvp file was corrupted. Both scripts now work in a folder of their corner's name under build/. The flow's result does not depend on the corner, and three flows at once took about a third of CI's CPU, so the flow script now runs one flow under a lock in build/flow/shared. The first corner's run builds the macro and stamps the folder with a hash of rtl/sequencer.sv and the flow's files, and the other runs read the same reports while the stamp matches. ``make signoff`` removes build/flow first, so every signoff run starts one fresh flow.
+``signoff sim`` starts a command bench once for each corner, all at the same time, even with ``no_corners``. The first flow script and the first sequencer script each worked in one shared folder, so two of the three flow runs failed and one sequencer vvp file was corrupted. Both scripts now work in a folder of their corner's name under build/. The flow's result does not depend on the corner, and the two repeated flows took about a quarter of CI's CPU (62 minutes in the CI run of commit b0b86f1, 47 minutes in that of commit 4421f1d, which runs one flow and adds the extracted summing stage), so the flow script now runs one flow under a lock in build/flow/shared. The first corner's run builds the macro and stamps the folder with a hash of rtl/sequencer.sv and the flow's files, and the other runs read the same reports while the stamp matches. ``make signoff`` removes build/flow first, so every signoff run starts one fresh flow.
 
 Block runs shared by the pattern groups
 ---------------------------------------

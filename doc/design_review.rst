@@ -256,7 +256,7 @@ The plan of the tile was reviewed before any design work by reviewers who had on
      - The flow bench ran the whole OpenROAD flow once for each corner, three at a time, for a result that does not depend on the corner, and the model bench ran the same block decks for each of a corner's four pattern groups.
      - serious (for the CI time)
      - The flow runs once under a lock and the other corners read its reports. The model bench runs its block decks once for each corner under a lock, keyed by its inputs.
-     - CI runs in the README: 62 minutes of CPU on commit b0b86f1, 47 on commit 4421f1d with the flow shared, and the shared block runs printed the same figures at tt.
+     - CI runs in the README: 62 minutes of CPU on commit b0b86f1, 47 on commit 4421f1d with the flow shared, and 41 on commit 16cbeb1 with the block runs shared too, with the same figures.
    * - 50
      - The OTA cell's mirror and cascode pairs sit side by side in one orientation, not interdigitated.
      - minor

@@ -157,7 +157,7 @@ The drawn-bench figures come from `signoff run signoff/column_amp.toml` on commi
 
 The datasheet, doc/datasheet.rst, has every row of the specification with its figure at each corner, its source (model, schematic or extracted layout) and its run, the test-mode timing and fit, the crossed corners and the plots.
 
-In `bash .ci/run` on a clean clone of commit 4421f1d with an empty HOME (9 min 36 s on 8 cores, 47 min of user CPU and 1 min of system CPU), `signoff run` ended in SIGNOFF PASS on all three configurations: signoff/column_amp.toml, with the OTA cell checked on its own and the layout fault caught; signoff/summing_amp.toml, with its layout fault caught; and signoff/fourhaar.toml, with all 24 rows met and all seven planted faults caught. signoff/pending lists only the locked block that is not built yet (the drawn analog block). Every bench that holds a stage simulates its extraction.
+In `bash .ci/run` on a clean clone of commit 16cbeb1 with an empty HOME (9 min 3 s on 8 cores, 41 min of user CPU and 1 min of system CPU), `signoff run` ended in SIGNOFF PASS on all three configurations: signoff/column_amp.toml, with the OTA cell checked on its own and the layout fault caught; signoff/summing_amp.toml, with its layout fault caught; and signoff/fourhaar.toml, with all 24 rows met and all seven planted faults caught. signoff/pending lists only the locked block that is not built yet (the drawn analog block). Every bench that holds a stage simulates its extraction. The spec/values.csv of all three configurations is identical to that of the CI run of commit 4421f1d, which the tables below also name.
 
 | row | tt, ss_cold, ff_hot | limit |
 | --- | --- | --- |
@@ -209,7 +209,7 @@ Each bench's `minutes` is at least three times its time alone. The table gives t
 | flow | 1 for all corners | about 5 min wall on 2 cores for the one flow in the CI run of commit 4421f1d, which the other two corners' runs read | | 20 |
 | column_amp.toml, whole run | | 30 s wall, 1 min 11 s of CPU (DRC 17 s) | | |
 
-The CI run of commit 4421f1d took 9 min 36 s on 8 cores and 47 minutes of user CPU, where the CI run of commit b0b86f1, the last before the summing stage was drawn, took 9 min 52 s and 62 minutes on the same machine. The spec check of signoff/fourhaar.toml took 8 min 21 s and its seven planted faults 33 s. The saving comes from the flow bench, which ran the whole OpenROAD flow once for each corner, three at a time on two cores each, and now runs it once under a lock and lets the other corners read its reports. The extracted summing stage costs the tile deck about 15% more CPU for the same number of iterations (tile at tt: 101.5 s against 89.4 s of transient analysis on the same machine). The CI run of commit 6b4ee4f took 33 min 17 s on a loaded machine (237 minutes of CPU), so by CPU the CI run of commit 4421f1d would take about 7 times its quiet time on such a machine, near 25 minutes after the flow's saving, within the 40 minutes that CI must keep. The two long decks run on the trapezoidal rule at reltol 1e-4 with a looser time-step tolerance, and each block bench on the loosest setting that moved none of its figures by more than a tenth of its margin, which halves their Newton iterations; doc/design_notes.rst has the settings table with its runs.
+The CI run of commit 16cbeb1 took 9 min 3 s on 8 cores and 41 minutes of user CPU. On the same machine the CI run of commit b0b86f1, the last before the summing stage was drawn, took 9 min 52 s and 62 minutes, and the same commit took 52 min 13 s when it landed on the CI machine, over the 40 minutes that CI must keep. Two kinds of repeated work are gone. The flow bench ran the whole OpenROAD flow once for each corner, three at a time on two cores each, and now runs it once under a lock while the other corners read its reports (47 minutes of CPU in the CI run of commit 4421f1d). The model bench ran the same block decks for each of a corner's four pattern groups, and now runs them once for each corner. The extracted summing stage costs the tile deck about 15% more CPU for the same number of iterations (tile at tt: 101.5 s against 89.4 s of transient analysis on the same machine). If the CI machine's time scales with the CPU, a landing there takes about 52 x 41/62, or 35 minutes. The spec check of signoff/fourhaar.toml took 7 min 45 s and its seven planted faults 37 s. The two long decks run on the trapezoidal rule at reltol 1e-4 with a looser time-step tolerance, and each block bench on the loosest setting that moved none of its figures by more than a tenth of its margin, which halves their Newton iterations; doc/design_notes.rst has the settings table with its runs.
 
 ## Running
 
