@@ -41,46 +41,19 @@ set gate_trim 0.45
 # Give each enable its own stretch of the en track
 foreach net {g1 tie sr1} { set track_y($net) $track_y(en) }
 
-# Place the switches in 8 um slots 4 um past the OTA's east side, which keeps SR1's gate
-# stubs clear of the output stage. The NMOS switch sits right and the PMOS switch left, so
-# that their long stubs to the far side of the channel lie apart.
-set x [expr {$edge + 4.0}]
+# Give each switch its own stretch of the en_b track
 foreach {name enable n_nets p_nets} $gates {
     set track_y(${name}_en_b) $track_y(en_b)
-    set dev [mos ${name}_m2 n 0.3 0.45 1 $x $nmos_top]
-    wire_nmos $dev [list ${name}_en_b vss] $enable
-    set dev [mos ${name}_m3 n 0.3 0.45 1 [expr {$x + 3.8}] $nmos_top 1]
-    wire_nmos $dev $n_nets $enable
-    set dev [mos ${name}_m4 p 0.6 0.4 1 $x $pmos_bottom 1]
-    wire_pmos $dev $p_nets ${name}_en_b
-    set dev [mos ${name}_m1 p 0.6 0.4 1 [expr {$x + 3.8}] $pmos_bottom]
-    wire_pmos $dev [list ${name}_en_b vdd] $enable
-    set x [expr {$x + 8.0}]
 }
-set row_end $x
 
-# Continue the OTA's rings east around the switches, sharing their east side
-ring $edge [lindex $ring_n 1] $row_end [lindex $ring_n 3] hvsubconn_guard_draw hvpsd 1
-ring $edge [lindex $ring_p 1] $row_end [lindex $ring_p 3] hvnwell_draw hvnsd -1
+# Place the switches 4 um past the OTA's east side, which keeps SR1's gate stubs clear of
+# the output stage
+set row_end [switch_row $gates [expr {$edge + 4.0}]]
 
-# Draw the column line on TopMetal1, below the NMOS ring from the OTA's inn port and above
-# the PMOS ring, and join both lines at the main array's column trunk, beyond the switches
-set coln_y(n) [expr {[lindex $ring_n 1] - $line_gap}]
-set coln_y(p) [expr {[lindex $ring_p 3] + $line_gap}]
+# Draw the column line around the rings and join both lines at the main array's column
+# trunk, beyond the switches
 set coln_x [expr {$row_end + 4.0}]
-foreach tap $line_taps(n) {
-    lassign $tap x y
-    vwire m2 $x $y $coln_y(n)
-    via {2 3 4 5} $x $coln_y(n)
-}
-foreach tap $line_taps(p) {
-    lassign $tap x y
-    vwire m4 $x $y $coln_y(p)
-    via {4 5} $x $coln_y(p)
-}
-hwire m6 $coln_y(n) $edge [expr {$coln_x + 0.82}] 1.64
-set first [tcl::mathfunc::min {*}[lmap tap $line_taps(p) {lindex $tap 0}]]
-hwire m6 $coln_y(p) [expr {$first - 0.82}] [expr {$coln_x + 0.82}] 1.64
+set coln_below [sensitive_line $edge $row_end $coln_x]
 
 # Draw the main array: Cpix (pixN) and C1 fixed (F) in the column line's rows, C1 switched
 # (S) in the bank's rows between them, and a ring of dummies (D)
@@ -94,26 +67,8 @@ set layout_rows {
     {D S S S S D}
     {D D D D D D}
 }
-set rows {}
-foreach row $layout_rows {
-    lappend rows [lmap code $row {
-        expr {[dict exists $names $code] ? [dict get $names $code] : "coln/$code"}
-    }]
-}
 set array_y 9.0
-set main [cap_array $rows [expr {$coln_x + 8.4 - $unit / 2.0}] $array_y {coln left bank right} $array_y]
-
-# Run the column trunk down to the line below the NMOS ring, over a vss shield where it
-# crosses the channel tracks
-lassign [dict get $main coln] x low high
-vwire m6 $x [expr {$coln_y(n) - 0.82}] $high 1.64
-rect m5 [expr {$x - 4.0}] 0.0 [expr {$x + 4.0}] [expr {$array_y + 1.0}]
-
-# Take the bank trunk down to its track
-lassign [dict get $main bank] x low high
-vwire m6 $x [expr {$track_y(bank) - 0.82}] $low 1.64
-via {3 4 5} $x $track_y(bank)
-add_pin bank $x
+lassign [stage_array $layout_rows $names "" $coln_x $coln_below $array_y] rows main
 
 # Take the out trunk down to its track, and tie the mesh to the vss track beyond it
 lassign [dict get $main out] x low high

@@ -230,6 +230,78 @@ proc ring {x1 y1 x2 y2 procedure diffusion side} {
     rect $diffusion [expr {$x2 + $a}] [expr {$y1 - $reach}] [expr {$x2 + $b}] [expr {$y2 + $reach}]
 }
 
+# Place the switches in 8 um slots from x, each with its enable's inverter, and return the
+# x past the last slot. The NMOS switch sits right and the PMOS switch left, so that their
+# long stubs to the far side of the channel lie apart.
+proc switch_row {gates x} {
+    global nmos_top pmos_bottom
+    foreach {name enable n_nets p_nets} $gates {
+        set dev [mos ${name}_m2 n 0.3 0.45 1 $x $nmos_top]
+        wire_nmos $dev [list ${name}_en_b vss] $enable
+        set dev [mos ${name}_m3 n 0.3 0.45 1 [expr {$x + 3.8}] $nmos_top 1]
+        wire_nmos $dev $n_nets $enable
+        set dev [mos ${name}_m4 p 0.6 0.4 1 $x $pmos_bottom 1]
+        wire_pmos $dev $p_nets ${name}_en_b
+        set dev [mos ${name}_m1 p 0.6 0.4 1 [expr {$x + 3.8}] $pmos_bottom]
+        wire_pmos $dev [list ${name}_en_b vdd] $enable
+        set x [expr {$x + 8.0}]
+    }
+    return $x
+}
+
+# Continue the OTA cell's rings east from its edge to the end of the switch rows, and draw
+# the sensitive line on TopMetal1 below the NMOS ring, from the cell's inn port, and above
+# the PMOS ring, out to line_x. Returns the y of the line below the rings, where the
+# array's trunk joins it.
+proc sensitive_line {edge row_end line_x} {
+    global ring_n ring_p line_gap line_taps
+    ring $edge [lindex $ring_n 1] $row_end [lindex $ring_n 3] hvsubconn_guard_draw hvpsd 1
+    ring $edge [lindex $ring_p 1] $row_end [lindex $ring_p 3] hvnwell_draw hvnsd -1
+    set below [expr {[lindex $ring_n 1] - $line_gap}]
+    set above [expr {[lindex $ring_p 3] + $line_gap}]
+    foreach tap $line_taps(n) {
+        lassign $tap x y
+        vwire m2 $x $y $below
+        via {2 3 4 5} $x $below
+    }
+    foreach tap $line_taps(p) {
+        lassign $tap x y
+        vwire m4 $x $y $above
+        via {4 5} $x $above
+    }
+    hwire m6 $below $edge [expr {$line_x + 0.82}] 1.64
+    set first [tcl::mathfunc::min {*}[lmap tap $line_taps(p) {lindex $tap 0}]]
+    hwire m6 $above [expr {$first - 0.82}] [expr {$line_x + 0.82}] 1.64
+    return $below
+}
+
+# Draw a stage's main array at array_y, east of the sensitive line's join at line_x, from its
+# rows of codes. A code in names gives a unit's top/bottom nets, and any other code is a unit
+# from the line to the bottom plate prefix followed by the code. The line's trunk runs down
+# to the line below the NMOS ring, over a vss shield where it crosses the channel tracks,
+# and the bank trunk down to its track. Returns the array's rows of nets and its trunks.
+proc stage_array {layout_rows names prefix line_x below array_y} {
+    global line_net unit track_y
+    set rows {}
+    foreach row $layout_rows {
+        lappend rows [lmap code $row {
+            expr {[dict exists $names $code] ? [dict get $names $code] : "$line_net/$prefix$code"}
+        }]
+    }
+    set trunks [cap_array $rows [expr {$line_x + 8.4 - $unit / 2.0}] $array_y \
+        [list $line_net left bank right] $array_y]
+
+    lassign [dict get $trunks $line_net] x low high
+    vwire m6 $x [expr {$below - 0.82}] $high 1.64
+    rect m5 [expr {$x - 4.0}] 0.0 [expr {$x + 4.0}] [expr {$array_y + 1.0}]
+
+    lassign [dict get $trunks bank] x low high
+    vwire m6 $x [expr {$track_y(bank) - 0.82}] $low 1.64
+    via {3 4 5} $x $track_y(bank)
+    add_pin bank $x
+    return [list $rows $trunks]
+}
+
 # Draw the channel tracks
 proc draw_tracks {} {
     global span track_y

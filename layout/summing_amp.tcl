@@ -54,43 +54,12 @@ foreach {name enable n_nets p_nets} $gates {
     set track_y(${name}_en_b) $track_y(en_b)
 }
 
-# Place the switches in 8 um slots 4 um past the OTA's east side
-set x [expr {$edge + 4.0}]
-foreach {name enable n_nets p_nets} $gates {
-    set dev [mos ${name}_m2 n 0.3 0.45 1 $x $nmos_top]
-    wire_nmos $dev [list ${name}_en_b vss] $enable
-    set dev [mos ${name}_m3 n 0.3 0.45 1 [expr {$x + 3.8}] $nmos_top 1]
-    wire_nmos $dev $n_nets $enable
-    set dev [mos ${name}_m4 p 0.6 0.4 1 $x $pmos_bottom 1]
-    wire_pmos $dev $p_nets ${name}_en_b
-    set dev [mos ${name}_m1 p 0.6 0.4 1 [expr {$x + 3.8}] $pmos_bottom]
-    wire_pmos $dev [list ${name}_en_b vdd] $enable
-    set x [expr {$x + 8.0}]
-}
-set row_end $x
+# Place the switches 4 um past the OTA's east side
+set row_end [switch_row $gates [expr {$edge + 4.0}]]
 
-# Continue the OTA's rings east around the switches, sharing their east side
-ring $edge [lindex $ring_n 1] $row_end [lindex $ring_n 3] hvsubconn_guard_draw hvpsd 1
-ring $edge [lindex $ring_p 1] $row_end [lindex $ring_p 3] hvnwell_draw hvnsd -1
-
-# Draw the summing node on TopMetal1, below the NMOS ring from the OTA's inn port and
-# above the PMOS ring, and join both lines at the array's summing trunk
-set sumn_y(n) [expr {[lindex $ring_n 1] - $line_gap}]
-set sumn_y(p) [expr {[lindex $ring_p 3] + $line_gap}]
+# Draw the summing node around the rings and join both lines at the array's summing trunk
 set sumn_x [expr {$row_end + 4.0}]
-foreach tap $line_taps(n) {
-    lassign $tap x y
-    vwire m2 $x $y $sumn_y(n)
-    via {2 3 4 5} $x $sumn_y(n)
-}
-foreach tap $line_taps(p) {
-    lassign $tap x y
-    vwire m4 $x $y $sumn_y(p)
-    via {4 5} $x $sumn_y(p)
-}
-hwire m6 $sumn_y(n) $edge [expr {$sumn_x + 0.82}] 1.64
-set first [tcl::mathfunc::min {*}[lmap tap $line_taps(p) {lindex $tap 0}]]
-hwire m6 $sumn_y(p) [expr {$first - 0.82}] [expr {$sumn_x + 0.82}] 1.64
+set sumn_below [sensitive_line $edge $row_end $sumn_x]
 
 # Draw the array as one common-centroid block of 8 x 10 units in a ring of dummies (D).
 # The sixteen input units (digit j for plate j) fill the two rows on either side of the
@@ -115,26 +84,8 @@ set layout_rows {
     {D B B B B B B B B D}
     {D D D D D D D D D D}
 }
-set rows {}
-foreach row $layout_rows {
-    lappend rows [lmap code $row {
-        expr {[dict exists $names $code] ? [dict get $names $code] : "sumn/plate$code"}
-    }]
-}
 set array_y 9.0
-set main [cap_array $rows [expr {$sumn_x + 8.4 - $unit / 2.0}] $array_y {sumn left bank right} $array_y]
-
-# Run the summing trunk down to the line below the NMOS ring, over a vss shield where it
-# crosses the channel tracks
-lassign [dict get $main sumn] x low high
-vwire m6 $x [expr {$sumn_y(n) - 0.82}] $high 1.64
-rect m5 [expr {$x - 4.0}] 0.0 [expr {$x + 4.0}] [expr {$array_y + 1.0}]
-
-# Take the bank trunk down to its track
-lassign [dict get $main bank] x low high
-vwire m6 $x [expr {$track_y(bank) - 0.82}] $low 1.64
-via {3 4 5} $x $track_y(bank)
-add_pin bank $x
+lassign [stage_array $layout_rows $names plate $sumn_x $sumn_below $array_y] rows main
 
 # Take the plate and out trunks down to their tracks, and tie the mesh to the vss track
 # beyond them
