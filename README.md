@@ -157,7 +157,7 @@ The drawn-bench figures come from `signoff run signoff/column_amp.toml` on commi
 
 The datasheet, doc/datasheet.rst, has every row of the specification with its figure at each corner, its source (model, schematic or extracted layout) and its run, the test-mode timing and fit, the crossed corners and the plots.
 
-In `bash .ci/run` on a clean clone of commit 16cbeb1 with an empty HOME (9 min 3 s on 8 cores, 41 min of user CPU and 1 min of system CPU), `signoff run` ended in SIGNOFF PASS on all three configurations: signoff/column_amp.toml, with the OTA cell checked on its own and the layout fault caught; signoff/summing_amp.toml, with its layout fault caught; and signoff/fourhaar.toml, with all 24 rows met and all seven planted faults caught. signoff/pending lists only the locked block that is not built yet (the drawn analog block). Every bench that holds a stage simulates its extraction. The spec/values.csv of all three configurations is identical to that of the CI run of commit 4421f1d, which the tables below also name.
+In `bash .ci/run` on a clean clone of commit 16cbeb1 with an empty HOME (9 min 3 s on 8 cores, 41 min of user CPU and 1 min of system CPU), `signoff run` ended in SIGNOFF PASS on all three configurations: signoff/column_amp.toml, with the OTA cell checked on its own and the layout fault caught; signoff/summing_amp.toml, with its layout fault caught; and signoff/fourhaar.toml, with all 24 rows met and all seven planted faults caught. signoff/pending lists only the locked block that is not built yet (the drawn analog block). Every bench that holds a stage simulates its extraction. The spec/values.csv of all three configurations is identical to that of the CI run of commit 4421f1d, which the tables below also name, and to that of commit 44671b1 (9 min 22 s, 42 min of CPU), whose layout scripts share more procedures and write the same geometry.
 
 | row | tt, ss_cold, ff_hot | limit |
 | --- | --- | --- |
