@@ -366,6 +366,6 @@ The plan counted about 3 us for each loaded pattern read with its own START. A S
 
 OTA cell placed by the stages
 -----------------------------
-The OTA is drawn once by layout/ota.tcl and placed by each stage. The first column stage script that read the cell from build/layout wrote every cell in memory after moving into that folder, so Magic failed on the cells it had read through the search path ("Cannot open file build/layout/cap_cmim_C32NGX.mag for writing") and rewrote the OTA cell's own files, which a second stage built in parallel may be reading. A stage now writes only the cells that it drew itself. Magic's ``findlabel`` needs a layout window and fails in batch mode ("Put the box in a window first"), so the stage reads the cell's ring boxes from the cell's properties and places the column line the fixed distance (``line_gap``) outside them.
+The OTA is drawn once by layout/ota.tcl and placed by each stage. The first column stage script that read the cell from build/layout wrote every cell in memory after moving into that folder, so Magic failed on the cells it had read through the search path ("Cannot open file build/layout/cap_cmim_C32NGX.mag for writing") and rewrote the OTA cell's own files, which a second stage built in parallel may be reading. A stage now writes only its GDS and leaves the OTA cell's files as its own script wrote them. Magic's ``findlabel`` needs a layout window and fails in batch mode ("Put the box in a window first"), so the stage reads the cell's ring boxes from the cell's properties and places the column line the fixed distance (``line_gap``) outside them.
 
 The offset and pixel gain rows are mismatch runs with fixed seeds, and their draws follow the device order of the extracted netlist, which follows where the devices are drawn. The cell therefore keeps every OTA device at the position the stage had drawn it, with the cell's origin at the stage's origin, and the extracted device list is unchanged. The offset sigma moved by 0.00004 mV at tt and the pixel gain sigma by 0.0034% (``signoff sim offset`` and ``signoff sim pixel_gain`` before and after). Note that settle_column's ``swing_v`` samples VAPS at the row line's edge, where the time steps fall differently after any change of the extracted netlist. It moved by 0.12 mV with the cell placed, and by 0.11 mV in a trial layout whose extraction differed by 0.08 fF at most, while the stage's output (``amp_early``, ``amp_final``) moved by 1.4 uV at most. Compare the output instead.

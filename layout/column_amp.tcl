@@ -6,19 +6,8 @@ source layout/common.tcl
 cellname rename (UNNAMED) column_amp
 set line_net coln
 
-# Read the OTA cell's ring boxes. Its files belong to its own script, so they are
-# listed here and left unwritten at the end.
-addpath [file normalize $out_dir]
-load ota
-set ring_n [property ring_n]
-set ring_p [property ring_p]
-set ota_cells [lsearch -all -inline -not -exact [cellname list allcells] column_amp]
-load column_amp
-
 # Place the OTA cell at the origin
-set edge [lindex $ring_n 2]
-box values 0um 0um 0um 0um
-getcell ota child 0 0 parent 0 0
+set edge [place_ota column_amp]
 
 # Switches: name, enable, contact columns of the pass NMOS and of the pass PMOS. SR1 comes
 # first, so that the bank line never passes it. The column line takes the first column,
@@ -109,6 +98,5 @@ foreach net {out vref ib sr1 g1 tie vdd vss} {
 select top cell
 puts "column_amp: [box values]"
 cd $out_dir
-writeall force {*}[lmap cell [cellname list allcells] {expr {$cell in $ota_cells ? [continue] : $cell}}]
 gds write column_amp.gds
 quit -noprompt

@@ -2,6 +2,21 @@
 
 units microns
 
+# Read the OTA cell's ring boxes and place the cell at the origin of the stage being drawn.
+# A stage writes only its GDS, so the OTA's files stay as its own script wrote them, for a
+# second stage built at the same time. Returns the x of the cell's east side.
+proc place_ota {stage} {
+    global out_dir ring_n ring_p
+    addpath [file normalize $out_dir]
+    load ota
+    set ring_n [property ring_n]
+    set ring_p [property ring_p]
+    load $stage
+    box values 0um 0um 0um 0um
+    getcell ota child 0 0 parent 0 0
+    return [lindex $ring_n 2]
+}
+
 # Geometry helpers
 proc um {value} { return [format %.3fum [expr {round($value * 200) / 200.0}]] }
 

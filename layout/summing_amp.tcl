@@ -6,17 +6,8 @@ source layout/common.tcl
 cellname rename (UNNAMED) summing_amp
 set line_net sumn
 
-# Read the OTA cell and its ring boxes, and keep its files as its own script wrote them
-addpath [file normalize $out_dir]
-load ota
-set ring_n [property ring_n]
-set ring_p [property ring_p]
-load summing_amp
-
 # Place the OTA cell at the origin
-set edge [lindex $ring_n 2]
-box values 0um 0um 0um 0um
-getcell ota child 0 0 parent 0 0
+set edge [place_ota summing_amp]
 
 # Switches: name, enable, contact columns of the pass NMOS and of the pass PMOS. The
 # summing node takes the first column and leaves the row straight outward. SR2, the tie
