@@ -332,7 +332,7 @@ Drawn summing stage on its own bench
 ------------------------------------
 The drawn summing stage's settling bench (benches/settle_summing_drawn.sp) drives each input through an equivalent of the column stage in hold, a resistance to the held level with a capacitance on the output. A 1 uA step into the output of the extracted column stage, held 0.8 V below VREF, settles as a single pole within 0.1% of the exponential at every point read, and gives 16.2 kohm and 1.28 pF at tt, 14.9 kohm and 1.36 pF at ss_cold and 18.2 kohm and 1.19 pF at ff_hot, with 30 fF of wire included (``signoff sim records/column_drive.toml column_drive``). In a scratch copy of that deck that switches a summing input (four units at VREF) onto the stage in C, the extracted stage and the equivalent both kicked by 99.7 mV at tt and stayed within 0.5 mV of each other while they recovered.
 
-The bench's setting was chosen on all six runs, as in the table above. With a 20 ns step cap error_mv moved by at most 17 uV, but WOUT read 3 mV low 200 ns after the hold edge and dipped below its final value at 300 ns, as on the chain's bench, so the bench keeps a 5 ns cap. Removing the schematic's estimated wire loads moved error_mv by at most 5 uV.
+The bench's setting was chosen on all six runs, as in the table above. With a 20 ns step cap error_mv moved by at most 17 uV, but WOUT read 3 mV low 200 ns after the hold edge and dipped below its final value at 300 ns, as on the chain's bench, so the bench keeps a 5 ns cap. Removing the schematic's estimated wire loads moved error_mv by at most 5 uV. On the extracted stage the setting still holds: a copy of the bench without its option line and with a 0 V ground source, on the configuration's gear at reltol 1e-4, read 0.0041, 0.0039 and 0.0067 mV at C2 = 16 units and 0.001, 0 and 0.001 mV at C2 = 64 units (tt, ss_cold, ff_hot), within 1 uV, the last printed digit, of the chosen setting's 0.0041, 0.0039 and 0.0066 mV and 0, 0.001 and 0.001 mV in the CI run of commit 16cbeb1. The reference took 3,132 to 41,479 iterations (``signoff sim`` on commit 2ebc216).
 
 Summing stage settling after extraction
 ---------------------------------------
