@@ -267,3 +267,8 @@ The plan of the tile was reviewed before any design work by reviewers who had on
      - minor
      - The stage is compacted when the block is assembled, with its extracted figures held, as the column stage will be.
      - not built: the block is not assembled yet
+   * - 52
+     - The pin tables gave PHI1 and PHI2 no gap; under a nanosecond the rows move before SR1 opens and corrupt the sample.
+     - serious
+     - Both pin tables give the benches' clock and this failure.
+     - README and datasheet pin tables
