@@ -87,11 +87,11 @@ Pins
      - photodiode nodes, pixel (i, j) on PD[4i + j]
    * - PHI1, PHI2
      - VDDD
-     - two-phase non-overlapping 1 MHz clock. Every bench that drives PHI1 and PHI2 holds each phase high
-       for 438 ns between 2 ns edges, with 60 ns from one phase's fall to the other's rise at mid-swing,
-       each through 100 ohm; the figures are for that clock, and shorter gaps are not verified. SR1 must
-       open after PHI1's fall before the rows move at PHI2's rise, and its path is the slower, so a gap
-       under a nanosecond corrupts the sample and the coefficients fail. In test mode the same gap
+     - two-phase non-overlapping 1 MHz clock. Every ngspice bench that drives PHI1 and PHI2 holds each
+       phase high for 438 ns between 2 ns edges, with 60 ns from one phase's fall to the other's rise at
+       mid-swing, each through 100 ohm; the figures are for that clock, and shorter gaps are not verified.
+       SR1 must open after PHI1's fall before the rows move at PHI2's rise, and its path is the slower, so
+       a gap under a nanosecond corrupts the sample and the coefficients fail. In test mode the same gap
        separates a reset gate's opening from its drain select's move
    * - RST_N
      - VDDD

@@ -39,7 +39,7 @@ where RS(i) and CS(j) are the row and column weights of the coefficient. At the 
 | VAPS | dark level + 20 mV, near 1.48 V | plate level of a selected row, 50 ohm or less |
 | VTEST | 1.45 to 2.3 V | tester level for the production test |
 | PD[15:0] | | photodiode nodes, pixel (i, j) on PD[4i + j] |
-| PHI1, PHI2 | VDDD | two-phase non-overlapping 1 MHz clock. Every bench that drives PHI1 and PHI2 holds each phase high for 438 ns between 2 ns edges, with 60 ns from one phase's fall to the other's rise at mid-swing, each through 100 ohm; the figures are for that clock, and shorter gaps are not verified. SR1 must open after PHI1's fall before the rows move at PHI2's rise, and its path is the slower, so a gap under a nanosecond corrupts the sample and the coefficients fail. In test mode the same gap separates a reset gate's opening from its drain select's move |
+| PHI1, PHI2 | VDDD | two-phase non-overlapping 1 MHz clock. Every ngspice bench that drives PHI1 and PHI2 holds each phase high for 438 ns between 2 ns edges, with 60 ns from one phase's fall to the other's rise at mid-swing, each through 100 ohm; the figures are for that clock, and shorter gaps are not verified. SR1 must open after PHI1's fall before the rows move at PHI2's rise, and its path is the slower, so a gap under a nanosecond corrupts the sample and the coefficients fail. In test mode the same gap separates a reset gate's opening from its drain select's move |
 | RST_N | VDDD | asynchronous reset, released inside at a PHI2 fall |
 | EXPOSE | VDDD | a rise resets every pixel to VRST for 2 us, then the pixels integrate |
 | START | VDDD | reads coefficient COEF, or COEF through 15 in index order when ALL is high |
